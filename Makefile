@@ -1,0 +1,46 @@
+# fast-strobe. `make` sets up and builds the default macro's views under build/; `make test` is CI.
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+STAMP  := $(VENV)/.installed
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all venv build test signoff review spec clean
+
+all: build
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e .
+	touch $@
+
+venv: $(STAMP)
+
+# The default macro's views. Milestone 1: the per-corner model files and the hand-analysis sizes
+# that every block generator reads; block netlists, GDS, LEF, Liberty and Verilog join as their
+# issues land (see README).
+build: $(STAMP)
+	mkdir -p build
+	$(PY) -m fast_strobe pdk > build/corners.txt
+	$(PY) -m fast_strobe sizing > build/sizing.txt
+	@echo "built: build/pdk/*.spice build/sizing.json"
+
+# CI: short forms, spec check of the delivered blocks at tt and the two extreme corners.
+test: $(STAMP)
+	$(PY) -m pytest -q -m "not slow"
+	$(PY) -m fast_strobe spec --delivered --corners tt,ss,ff
+
+# Sign-off: everything, every corner, and the strict spec check (every row must be measured).
+signoff: $(STAMP)
+	$(PY) -m pytest -q
+	$(PY) -m fast_strobe spec | tee reports/spec-check.txt
+
+review: $(STAMP)
+	$(PY) -m fast_strobe review
+
+spec: $(STAMP)
+	$(PY) -m fast_strobe spec
+
+clean:
+	rm -rf build

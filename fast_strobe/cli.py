@@ -1,0 +1,38 @@
+"""Command line: python -m fast_strobe {spec,sizing,review,pdk} ..."""
+from __future__ import annotations
+
+import sys
+
+
+def main(argv: list[str]) -> int:
+    if not argv or argv[0] in ("-h", "--help"):
+        print("usage: python -m fast_strobe {spec,sizing,review,pdk} [args]\n"
+              "  spec [FIGURES]   hold measured figures against spec/spec.toml\n"
+              "  sizing           hand analysis: write build/sizing.json and print it\n"
+              "  review           write reports/spec-review.md from the hand analysis\n"
+              "  pdk              write the per-corner model files under build/pdk and list corners")
+        return 0 if argv else 2
+    cmd, rest = argv[0], argv[1:]
+    if cmd == "spec":
+        from . import spec
+        return spec.main(rest)
+    if cmd == "sizing":
+        from . import sizing
+        return sizing.main(rest)
+    if cmd == "review":
+        from . import review
+        return review.main(rest)
+    if cmd == "pdk":
+        from . import pdk
+        for c in pdk.SIGNOFF:
+            print(f"{c.name:<14} {c.label}")
+        for p in pdk.PROCESSES:
+            for mm in (False, True):
+                print(pdk.model_lib(p, mm))
+        return 0
+    print(f"unknown command {cmd!r}", file=sys.stderr)
+    return 2
+
+
+def console() -> int:
+    return main(sys.argv[1:])

@@ -1,0 +1,47 @@
+"""Level 2: the hand analysis sizes from the targets; a change of target re-sizes."""
+import dataclasses
+
+import pytest
+
+from fast_strobe import review, sizing, spec
+
+
+@pytest.fixture(scope="module")
+def base():
+    return sizing.design()
+
+
+def test_design_meets_its_targets(base):
+    t, e = base.targets, base.estimates
+    assert e["sigma_vos_mV"] <= t.sigma_vos_mv
+    assert e["noise_mV"] <= t.noise_mv
+    assert e["clkq_ss_ps"] <= t.clkq_ps
+    assert e["energy_fJ"] <= t.energy_fj
+    assert e["kick_mV"] <= t.kick_mv
+    assert e["access_ss_ns"] <= t.access_ns
+    assert t.trim_range_mv <= e["trim_range_mV"] and e["trim_step_mV"] <= t.trim_step_mv
+    for rows, sw in e["swing_mV"].items():
+        assert all(t.swing_min_mv <= v <= t.swing_max_mv for v in sw.values()), rows
+    assert base.ctail["w"] >= 2.0 and base.ctail["l"] >= 2.0  # legal MIM
+    assert base.vcm > 1.6  # analysed at the bitline common mode, not 0.9 V
+
+
+def test_tighter_offset_target_grows_the_pair(base):
+    t = dataclasses.replace(base.targets, sigma_vos_mv=base.targets.sigma_vos_mv / 2)
+    d = sizing.design(t)
+    assert d.sa["w_in"] * d.sa["l_in"] > 3.5 * base.sa["w_in"] * base.sa["l_in"]
+
+
+def test_tighter_noise_target_grows_cp(base):
+    t = dataclasses.replace(base.targets, noise_mv=base.targets.noise_mv / 2)
+    d = sizing.design(t)
+    assert d.sa["cp_fF"] > 3.5 * base.sa["cp_fF"]
+
+
+def test_review_report_is_current(base):
+    """reports/spec-review.md is what `python -m fast_strobe review` writes today."""
+    s = spec.load()
+    text = review.render(s, base)
+    assert review.OUT.read_text() == text, "run `make review` and commit reports/spec-review.md"
+    for r in s.rows:
+        assert r.figure in text
