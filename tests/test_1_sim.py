@@ -86,3 +86,12 @@ def test_raw_reader_matches_ngspice_print(case):
                 "raw_ok")
     v = r.waves("v(out)")["v(out)"]
     assert v.shape == (1,) and abs(v[0] - 0.9) < 1e-9
+
+
+def test_raw_reader_agrees_with_spicelib(case):
+    from spicelib import RawRead
+    r = _mc(case, 3, "t_mc_spicelib")[0]
+    ours = r.waves("v(out)", "v(v-sweep)")
+    theirs = RawRead(str(r.raw), verbose=False)
+    assert np.array_equal(ours["v(out)"], theirs.get_wave("v(out)"))
+    assert np.array_equal(ours["v(v-sweep)"], theirs.get_wave("v(v-sweep)"))

@@ -59,6 +59,6 @@ Sign-off adds every process (tt ss ff sf fs) at 27 °C/1.8 V, −40 °C/1.62 V, 
 
 ## Packages
 
-numpy, scipy, gdstk, jinja2, pytest, spicelib and matplotlib, all from PyPI as named. The raw-file
-reader is our own (numpy) because spicelib's RawRead needs its own axis conventions for ngspice files;
-spicelib stays a dependency for the benches that use its runners.
+numpy, scipy, gdstk, jinja2, pytest, spicelib and matplotlib, all from PyPI as named. ngspice runs
+as a subprocess (spicelib's runner forces `ngbehavior=kiltpsa`, which breaks the kit's `.lib`); raw
+files are read by our numpy reader, which a test holds bit-equal to spicelib's `RawRead`.
