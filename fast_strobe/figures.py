@@ -4,11 +4,13 @@ from __future__ import annotations
 
 import json
 import math
+import os
 from pathlib import Path
 
 from . import pdk
 
-DEFAULT = pdk.REPO / "reports" / "figures.json"
+# FAST_STROBE_FIGURES redirects recording (e.g. a bench under development, or a planted-fault run)
+DEFAULT = Path(os.environ.get("FAST_STROBE_FIGURES", pdk.REPO / "reports" / "figures.json"))
 FIELDS = ("figure", "block", "corner", "view", "value", "unit", "samples", "command")
 
 

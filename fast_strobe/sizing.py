@@ -375,8 +375,49 @@ def design(targets: Targets | None = None) -> Design:
         steps=steps)
 
 
+def _cache_key() -> str:
+    import hashlib
+    h = hashlib.sha256()
+    for f in (specmod.SPEC, pdk.REPO / "fast_strobe" / "sizing.py", pdk.REPO / "fast_strobe" / "pdk.py",
+              pdk.REPO / "fast_strobe" / "devices.py"):
+        h.update(f.read_bytes())
+    h.update(str(pdk.pdk_root()).encode())
+    return h.hexdigest()
+
+
+def _from_dict(x: dict) -> Design:
+    x = dict(x)
+    x["targets"] = Targets(**x["targets"])
+    x["steps"] = [Step(**s) for s in x["steps"]]
+    for k in ("k", "swing_mV"):
+        x["replica"][k] = {int(r): v for r, v in x["replica"][k].items()}
+    x["estimates"]["swing_mV"] = {int(r): v for r, v in x["estimates"]["swing_mV"].items()}
+    return Design(**x)
+
+
+def cached() -> Design:
+    """design() for the targets in force, cached in build/sizing.json against the spec, the sizing
+    code and the kit (the block generators call this; a changed target re-sizes them)."""
+    p = pdk.BUILD / "sizing.json"
+    key = _cache_key()
+    if p.exists():
+        try:
+            x = json.loads(p.read_text())
+            if x.get("key") == key:
+                return _from_dict(x["design"])
+        except (ValueError, KeyError, TypeError):
+            pass  # a corrupted cache is rebuilt
+    d = design()
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps({"key": key, "design": asdict(d)}, indent=1, ensure_ascii=False))
+    return d
+
+
 def main(argv: list[str]) -> int:
     d = design()
+    out = pdk.BUILD / "sizing.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"key": _cache_key(), "design": asdict(d)}, indent=1, ensure_ascii=False))
     out = pdk.BUILD / "sizing.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(d.to_json())

@@ -1,0 +1,42 @@
+"""What every sense-amp bench shares: the operating conditions, the deck header, the DUT text, and
+figure recording. A bench takes `dut` (a subckt text defining NAME with the standard ports), so the
+same bench runs the schematic or an extracted netlist."""
+from __future__ import annotations
+
+from ... import figures, pdk, sim
+from ... import spec as specmod
+from . import netlist
+from .params import SenseAmpParams
+
+BLOCK = "sense_amp"
+F_CLK = 100e6          # the brief's comparison rate
+T_CLK = 1 / F_CLK
+T_EDGE = 20e-12        # CLK rise/fall
+DUT_PORTS = "VDD VSS CLK INP INN Q QB OUTP OUTN DIP DIN"
+
+
+def swing_mid() -> float:
+    r = specmod.load().row("swing_strobe")
+    return 0.5 * (r.min + r.max) * 1e-3
+
+
+def vcm(corner: str) -> float:
+    """Input common mode: the bitline operating point VDD − swing/2 at this corner's VDD."""
+    return round(pdk.corner(corner).vdd - swing_mid() / 2, 6)
+
+
+def header(corner: str, mismatch: bool = False, seed: int | None = None) -> str:
+    c = pdk.corner(corner)
+    lines = [sim.models(c.process, mismatch), f".temp {c.temp:g}"]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    return "\n".join(lines)
+
+
+def dut(p: SenseAmpParams | None = None) -> str:
+    return netlist.subckt(p)
+
+
+def record(figure: str, corner: str, view: str, value: float, unit: str, samples: int, command: str,
+           condition: str = "", **extra) -> dict:
+    return figures.record(figure, BLOCK, corner, view, value, unit, samples, command, condition, **extra)

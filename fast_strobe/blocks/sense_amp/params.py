@@ -1,0 +1,63 @@
+"""Sense-amp parameters: taken from the hand analysis (fast_strobe.sizing), with generator options
+for planted faults (so a faulty variant is built by the generator, never hand-edited)."""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict, dataclass, replace
+from functools import lru_cache
+
+from ... import pdk, sizing
+
+
+@dataclass(frozen=True)
+class SenseAmpParams:
+    """Sizes in um. Devices (see sense_amp.sp.j2):
+    M1/M2 input pair, M3a tail switch, M3b CTAIL reset, M4/M5 drain precharge, M6/M7 latch inputs,
+    M8/M9 + M10/M11 cross-coupled inverters, M12/M13 output resets, CTAIL and CP as cap_mim_m3_1,
+    a local CLK inverter and a NOR SR latch."""
+    w_in: float
+    l_in: float
+    nf_in: int = 2
+    w_tail: float = 0.42
+    l_tail: float = 0.15
+    w_dis: float = 0.84
+    w_pre: float = 0.84
+    w_latch_in: float = 0.84
+    w_latch_p: float = 0.84
+    w_latch_n: float = 0.42
+    w_reset: float = 0.42
+    l_min: float = 0.15
+    ctail_w: float = 4.0
+    ctail_l: float = 3.0
+    cp_w: float = 2.0   # physical part of CP on each drain node (0 = none)
+    cp_l: float = 2.0
+    w_logic_n: float = 0.42
+    w_logic_p: float = 0.84
+    # planted-fault options (generator-built faulty variants)
+    fault_narrow_m1: float = 0.0  # fractional narrowing of M1 only (0.2 = 20 % narrower)
+
+    @property
+    def w_m1(self) -> float:
+        return round(self.w_in * (1 - self.fault_narrow_m1), 3)
+
+    def with_fault(self, **kw) -> "SenseAmpParams":
+        return replace(self, **kw)
+
+    def to_json(self) -> str:
+        return json.dumps(asdict(self))
+
+
+# Parasitic part of CP expected on each drain node before any physical capacitor: M1 drain overlap and
+# junction, M4 drain, M6 gate. The physical MIM makes up the rest of the noise-sized CP (min 2x2 um).
+CP_PARASITIC_F = 3e-15
+
+
+@lru_cache(maxsize=1)
+def default() -> SenseAmpParams:
+    d = sizing.cached()
+    ca, dw = pdk.cap_mim()
+    need = max(d.sa["cp_fF"] * 1e-15 - CP_PARASITIC_F, 0.0)
+    side = max(2.0, sizing.snap((need / ca) ** 0.5 - dw))
+    return SenseAmpParams(w_in=d.sa["w_in"], l_in=d.sa["l_in"], w_tail=d.sa["w_tail"], w_dis=d.sa["w_dis"],
+                          w_pre=d.sa["w_pre"], w_latch_p=d.sa["w_latch_p"], w_latch_n=d.sa["w_latch_n"],
+                          ctail_w=d.ctail["w"], ctail_l=d.ctail["l"], cp_w=side, cp_l=side)

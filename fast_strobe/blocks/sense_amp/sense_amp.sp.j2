@@ -1,0 +1,40 @@
+* fast-strobe dynamic-bias latch-type sense amplifier (rendered from fast_strobe/blocks/sense_amp)
+* Ports: VDD VSS CLK INP INN Q QB OUTP OUTN DIP DIN
+*   CLK high = compare, low = reset. Q = 1 when INP > INN (held by the NOR SR latch through reset).
+*   DIP/DIN: the drain nodes Di (M1 and M2 drains), brought out for the offset-trim capacitors.
+* Only sky130_fd_pr devices; mult equals m everywhere.
+.subckt {{ name }} VDD VSS CLK INP INN Q QB OUTP OUTN DIP DIN
+* local clock inverter (CLKB drives the resets)
+XCKP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_logic_p }} l={{ p.l_min }} m=1 mult=1
+XCKN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_logic_n }} l={{ p.l_min }} m=1 mult=1
+* preamp: input pair, tail switch to CTAIL, CTAIL reset, drain precharge
+XM1 DIP INP VS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_m1 }} l={{ p.l_in }} nf={{ p.nf_in }} m=1 mult=1
+XM2 DIN INN VS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_in }} l={{ p.l_in }} nf={{ p.nf_in }} m=1 mult=1
+XM3A VS CLK VCAP VSS sky130_fd_pr__nfet_01v8 w={{ p.w_tail }} l={{ p.l_tail }} m=1 mult=1
+XM3B VCAP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_dis }} l={{ p.l_min }} m=1 mult=1
+XCTAIL VCAP VSS sky130_fd_pr__cap_mim_m3_1 w={{ p.ctail_w }} l={{ p.ctail_l }} m=1
+XM4 DIP CLK VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_pre }} l={{ p.l_min }} m=1 mult=1
+XM5 DIN CLK VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_pre }} l={{ p.l_min }} m=1 mult=1
+{% if p.cp_w > 0 %}
+XCPP DIP VSS sky130_fd_pr__cap_mim_m3_1 w={{ p.cp_w }} l={{ p.cp_l }} m=1
+XCPN DIN VSS sky130_fd_pr__cap_mim_m3_1 w={{ p.cp_w }} l={{ p.cp_l }} m=1
+{% endif %}
+* latch: Di falling turns on M6/M7, which feed the cross-coupled inverters M8-M11; M12/M13 reset
+XM6 XP DIP VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_latch_in }} l={{ p.l_min }} m=1 mult=1
+XM7 XN DIN VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_latch_in }} l={{ p.l_min }} m=1 mult=1
+XM8 OUTP OUTN XP VDD sky130_fd_pr__pfet_01v8 w={{ p.w_latch_p }} l={{ p.l_min }} m=1 mult=1
+XM9 OUTN OUTP XN VDD sky130_fd_pr__pfet_01v8 w={{ p.w_latch_p }} l={{ p.l_min }} m=1 mult=1
+XM10 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_latch_n }} l={{ p.l_min }} m=1 mult=1
+XM11 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_latch_n }} l={{ p.l_min }} m=1 mult=1
+XM12 OUTP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_reset }} l={{ p.l_min }} m=1 mult=1
+XM13 OUTN CLKB VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_reset }} l={{ p.l_min }} m=1 mult=1
+* NOR SR latch: Q = NOR(OUTN, QB), QB = NOR(OUTP, Q)
+XSQP1 SQ1 OUTN VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_logic_p }} l={{ p.l_min }} m=1 mult=1
+XSQP2 Q QB SQ1 VDD sky130_fd_pr__pfet_01v8 w={{ p.w_logic_p }} l={{ p.l_min }} m=1 mult=1
+XSQN1 Q OUTN VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_logic_n }} l={{ p.l_min }} m=1 mult=1
+XSQN2 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_logic_n }} l={{ p.l_min }} m=1 mult=1
+XSBP1 SB1 OUTP VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_logic_p }} l={{ p.l_min }} m=1 mult=1
+XSBP2 QB Q SB1 VDD sky130_fd_pr__pfet_01v8 w={{ p.w_logic_p }} l={{ p.l_min }} m=1 mult=1
+XSBN1 QB OUTP VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_logic_n }} l={{ p.l_min }} m=1 mult=1
+XSBN2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_logic_n }} l={{ p.l_min }} m=1 mult=1
+.ends {{ name }}
