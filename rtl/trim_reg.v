@@ -1,0 +1,32 @@
+// fast-strobe trim register: 4-bit magnitude + sign offset trim, 3-bit replica pull-down trim.
+// Loaded serially (SDI on SCLK rising, MSB first: sign, mag[3:0], rep[2:0]) while LOAD=1; outputs update
+// only when LOAD falls, so the trim never glitches through intermediate codes during a shift.
+// Reset gives the neutral offset code (sign 0, magnitude 0) and the middle replica code 3'b100.
+module trim_reg (
+    input  wire       sclk,
+    input  wire       rst_n,
+    input  wire       load,
+    input  wire       sdi,
+    output reg        os_sign,
+    output reg  [3:0] os_mag,
+    output reg  [2:0] rep,
+    output wire       sdo
+);
+    reg [7:0] shift;
+    assign sdo = shift[7];
+
+    always @(posedge sclk or negedge rst_n) begin
+        if (!rst_n)     shift <= 8'b0000_0100;
+        else if (load)  shift <= {shift[6:0], sdi};
+    end
+
+    always @(negedge load or negedge rst_n) begin
+        if (!rst_n) begin
+            os_sign <= 1'b0;
+            os_mag  <= 4'd0;
+            rep     <= 3'b100;
+        end else begin
+            {os_sign, os_mag, rep} <= shift;
+        end
+    end
+endmodule
