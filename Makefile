@@ -26,14 +26,14 @@ build: $(STAMP)
 	$(PY) -m fast_strobe sizing > build/sizing.txt
 	@echo "built: build/pdk/*.spice build/sizing.json"
 
-# CI: short forms, spec check of the delivered blocks at tt and the two extreme corners.
+# CI: pytest (short forms), benches, spec check of the delivered blocks at tt/ss/ff, planted faults,
+# and the summary table (fast_strobe/regress.py).
 test: $(STAMP)
-	$(PY) -m pytest -q -m "not slow"
-	$(PY) -m fast_strobe spec --delivered --corners tt,ss,ff
+	$(PY) -m fast_strobe regress
 
 # Sign-off: everything, every corner, and the strict spec check (every row must be measured).
 signoff: $(STAMP)
-	$(PY) -m pytest -q
+	$(PY) -m fast_strobe regress --full --report reports/faults.md
 	$(PY) -m fast_strobe spec | tee reports/spec-check.txt
 
 review: $(STAMP)

@@ -6,11 +6,12 @@ import sys
 
 def main(argv: list[str]) -> int:
     if not argv or argv[0] in ("-h", "--help"):
-        print("usage: python -m fast_strobe {spec,sizing,review,pdk} [args]\n"
+        print("usage: python -m fast_strobe {spec,sizing,review,pdk,regress} [args]\n"
               "  spec [FIGURES]   hold measured figures against spec/spec.toml\n"
               "  sizing           hand analysis: write build/sizing.json and print it\n"
               "  review           write reports/spec-review.md from the hand analysis\n"
-              "  pdk              write the per-corner model files under build/pdk and list corners")
+              "  pdk              write the per-corner model files under build/pdk and list corners\n"
+              "  regress [--full] stages + planted faults, with the summary table (CI)")
         return 0 if argv else 2
     cmd, rest = argv[0], argv[1:]
     if cmd == "spec":
@@ -22,6 +23,9 @@ def main(argv: list[str]) -> int:
     if cmd == "review":
         from . import review
         return review.main(rest)
+    if cmd == "regress":
+        from . import regress
+        return regress.main(rest)
     if cmd == "pdk":
         from . import pdk
         for c in pdk.SIGNOFF:
