@@ -6,12 +6,14 @@ import sys
 
 def main(argv: list[str]) -> int:
     if not argv or argv[0] in ("-h", "--help"):
-        print("usage: python -m fast_strobe {spec,sizing,review,pdk,regress} [args]\n"
+        print("usage: python -m fast_strobe {spec,sizing,review,pdk,regress,offset,dynamics} [args]\n"
               "  spec [FIGURES]   hold measured figures against spec/spec.toml\n"
               "  sizing           hand analysis: write build/sizing.json and print it\n"
               "  review           write reports/spec-review.md from the hand analysis\n"
               "  pdk              write the per-corner model files under build/pdk and list corners\n"
-              "  regress [--full] stages + planted faults, with the summary table (CI)")
+              "  regress [--full] stages + planted faults, with the summary table (CI)\n"
+              "  offset {mc,ramp,speed}        sense-amp offset benches (SRSAR in d_cosim, slow ramp)\n"
+              "  dynamics {clkq,energy,kick,all} sense-amp CLK-to-Q, energy, kickback benches")
         return 0 if argv else 2
     cmd, rest = argv[0], argv[1:]
     if cmd == "spec":
@@ -23,6 +25,12 @@ def main(argv: list[str]) -> int:
     if cmd == "review":
         from . import review
         return review.main(rest)
+    if cmd == "offset":
+        from .blocks.sense_amp import offset
+        return offset.main(rest)
+    if cmd == "dynamics":
+        from .blocks.sense_amp import dynamics
+        return dynamics.main(rest)
     if cmd == "regress":
         from . import regress
         return regress.main(rest)

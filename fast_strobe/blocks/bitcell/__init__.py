@@ -1,0 +1,2 @@
+"""Our own 6T SRAM bitcell (regular sky130 1.8 V devices, no kit SRAM cell): params, schematic,
+margin benches (hold/read SNM, write margin, read current, bitline capacitance). Layout comes later."""

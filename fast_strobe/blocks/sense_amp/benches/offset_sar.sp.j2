@@ -1,0 +1,18 @@
+* sense-amp offset: SRSAR tester (rtl/sar_vos.v, Verilator via XSPICE d_cosim), {{ corner }}
+{% include "blocks/sense_amp/benches/offset_common.sp.j2" %}
+* comparator clock and decision into the digital domain (both sampled well inside their settled spans)
+aadc [clk q] [dclk dq] offset_adc
+.model offset_adc adc_bridge(in_low={{ 0.4 * vdd }} in_high={{ 0.6 * vdd }})
+asar [dclk dq] [{{ out_nodes | join(" ") }}] offset_sar
+.model offset_sar d_cosim simulation="{{ so }}"
+adac [{{ out_nodes | join(" ") }}] [{{ out_nodes | map("replace", "d_", "a_") | join(" ") }}] offset_dac
+.model offset_dac dac_bridge(out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n)
+* code -> differential input: vid = (code - 2^(N-1)) * LSB; code bits settle in the reset half period
+BVID vid 0 V = {{ lsb }} * ({% for i in range(nbits) %}v(a_code{{ i }}) * {{ 2 ** i }} + {% endfor %}0 - {{ 2 ** (nbits - 1) }})
+.control
+save v(clk) v(q) v(vid) {% for n in out_nodes %}v({{ n | replace("d_", "a_") }}) {% endfor %}
+
+tran {{ t_step }} {{ t_stop }}
+write {{ raw }}
+.endc
+.end
