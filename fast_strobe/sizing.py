@@ -192,7 +192,10 @@ def design(targets: Targets | None = None) -> Design:
     vcm_ss = ss.vdd - swing_mid / 2
 
     # --- bitcell (first cut; the bitcell issue draws and re-measures it) ---
-    bc = dict(w_pd=0.64, w_pg=0.42, w_pu=0.42, l=0.15)
+    # l_pu: the long pass gate that holds the read current down (below) is weak against a minimum
+    # pull-up; 0.8 um is the shortest PU giving write margin >= 0.1 VDD at 6 sigma at every sign-off
+    # corner (measured by fast_strobe.blocks.bitcell.margins, issue 5).
+    bc = dict(w_pd=0.64, w_pg=0.42, w_pu=0.42, l=0.15, l_pu=0.8)
     S("bitcell cell ratio (PD/PG)", round(bc["w_pd"] / bc["w_pg"], 3), "",
       "≥ 1.5 for read stability under the regular rules (no SRAM-relaxed devices)")
     pitch, st = bitcell_pitch(bc["w_pd"], bc["w_pu"])
@@ -308,9 +311,10 @@ def design(targets: Targets | None = None) -> Design:
 
     # --- bitline, replica k of N, read access ---
     cj = pdk.corner_param("tt", "sw_nsd_pw_cj") * 1e-12  # F/um^2
-    c_cell = 0.5 * bc["w_pg"] * 0.3 * cj + BL_WIRE_F_PER_UM * pitch
+    cgdo_n = pdk.bsim_param("sky130_fd_pr__nfet_01v8", "cgdo") * 1e-6
+    c_cell = 0.5 * bc["w_pg"] * 0.3 * cj + cgdo_n * bc["w_pg"] + BL_WIRE_F_PER_UM * pitch
     S("bitline capacitance per cell", round(c_cell * 1e15, 3), "fF",
-      f"half a shared 0.3 um PG drain (cj {cj * 1e15:.2f} fF/um²) + {BL_WIRE_F_PER_UM * 1e15:.2f} fF/um over one pitch (issue 5 replaces it by extraction)")
+      f"half a shared 0.3 um PG drain (cj {cj * 1e15:.2f} fF/um²) + PG gate-drain overlap + {BL_WIRE_F_PER_UM * 1e15:.2f} fF/um over one pitch (issue 5 replaces it by extraction)")
     c_fixed = cgg_in + 2e-15
     v_trip = 0.5
     t_sae = {c: T_SAE_FO4 * fo4[c] for c in fo4}  # RBL inverter + SAE buffer driving the row

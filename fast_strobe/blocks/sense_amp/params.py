@@ -23,6 +23,8 @@ class SenseAmpParams:
     w_dis: float = 0.84
     w_pre: float = 0.84
     w_latch_in: float = 0.84
+    l_latch_in: float = 0.15
+    latch_in_model: str = "sky130_fd_pr__pfet_01v8"  # M6/M7: the devices Di must turn on
     w_latch_p: float = 0.84
     w_latch_n: float = 0.42
     w_reset: float = 0.42
@@ -33,6 +35,8 @@ class SenseAmpParams:
     cp_l: float = 2.0
     w_logic_n: float = 0.42
     w_logic_p: float = 0.84
+    # layout dummies (issue 4): every terminal on VSS (NMOS) / VDD (PMOS); only supply capacitance
+    dummies: bool = True
     # planted-fault options (generator-built faulty variants)
     fault_narrow_m1: float = 0.0  # fractional narrowing of M1 only (0.2 = 20 % narrower)
 

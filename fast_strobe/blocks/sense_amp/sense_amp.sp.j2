@@ -20,8 +20,8 @@ XCPP DIP VSS sky130_fd_pr__cap_mim_m3_1 w={{ p.cp_w }} l={{ p.cp_l }} m=1
 XCPN DIN VSS sky130_fd_pr__cap_mim_m3_1 w={{ p.cp_w }} l={{ p.cp_l }} m=1
 {% endif %}
 * latch: Di falling turns on M6/M7, which feed the cross-coupled inverters M8-M11; M12/M13 reset
-XM6 XP DIP VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_latch_in }} l={{ p.l_min }} m=1 mult=1
-XM7 XN DIN VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_latch_in }} l={{ p.l_min }} m=1 mult=1
+XM6 XP DIP VDD VDD {{ p.latch_in_model }} w={{ p.w_latch_in }} l={{ p.l_latch_in }} m=1 mult=1
+XM7 XN DIN VDD VDD {{ p.latch_in_model }} w={{ p.w_latch_in }} l={{ p.l_latch_in }} m=1 mult=1
 XM8 OUTP OUTN XP VDD sky130_fd_pr__pfet_01v8 w={{ p.w_latch_p }} l={{ p.l_min }} m=1 mult=1
 XM9 OUTN OUTP XN VDD sky130_fd_pr__pfet_01v8 w={{ p.w_latch_p }} l={{ p.l_min }} m=1 mult=1
 XM10 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_latch_n }} l={{ p.l_min }} m=1 mult=1
@@ -37,4 +37,19 @@ XSBP1 SB1 OUTP VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_logic_p }} l={{ p.l_min 
 XSBP2 QB Q SB1 VDD sky130_fd_pr__pfet_01v8 w={{ p.w_logic_p }} l={{ p.l_min }} m=1 mult=1
 XSBN1 QB OUTP VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_logic_n }} l={{ p.l_min }} m=1 mult=1
 XSBN2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_logic_n }} l={{ p.l_min }} m=1 mult=1
+{% if p.dummies %}
+* layout dummies (drawn in fs_sense_amp's layout; every terminal on VSS / VDD): one finger above and below
+* each column of the input-pair quad, the ends of the precharge row, of the latch PMOS row and of the latch
+* NMOS row. Placed last so that the other devices keep their order.
+XDI1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ (p.w_in / p.nf_in) | round(3) }} l={{ p.l_in }} m=1 mult=1
+XDI2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ (p.w_in / p.nf_in) | round(3) }} l={{ p.l_in }} m=1 mult=1
+XDI3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ (p.w_in / p.nf_in) | round(3) }} l={{ p.l_in }} m=1 mult=1
+XDI4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ (p.w_in / p.nf_in) | round(3) }} l={{ p.l_in }} m=1 mult=1
+XDP1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_pre }} l={{ p.l_min }} m=1 mult=1
+XDP2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_pre }} l={{ p.l_min }} m=1 mult=1
+XDP3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_latch_p }} l={{ p.l_latch_in }} m=1 mult=1
+XDP4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_latch_p }} l={{ p.l_latch_in }} m=1 mult=1
+XDN1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_latch_n }} l={{ p.l_min }} m=1 mult=1
+XDN2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_latch_n }} l={{ p.l_min }} m=1 mult=1
+{% endif %}
 .ends {{ name }}
