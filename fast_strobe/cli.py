@@ -6,14 +6,15 @@ import sys
 
 def main(argv: list[str]) -> int:
     if not argv or argv[0] in ("-h", "--help"):
-        print("usage: python -m fast_strobe {spec,sizing,review,pdk,regress,offset,dynamics} [args]\n"
+        print("usage: python -m fast_strobe {spec,sizing,review,pdk,regress,offset,dynamics,noise} [args]\n"
               "  spec [FIGURES]   hold measured figures against spec/spec.toml\n"
               "  sizing           hand analysis: write build/sizing.json and print it\n"
               "  review           write reports/spec-review.md from the hand analysis\n"
               "  pdk              write the per-corner model files under build/pdk and list corners\n"
               "  regress [--full] stages + planted faults, with the summary table (CI)\n"
               "  offset {mc,ramp,speed}        sense-amp offset benches (SRSAR in d_cosim, slow ramp)\n"
-              "  dynamics {clkq,energy,kick,all} sense-amp CLK-to-Q, energy, kickback benches")
+              "  dynamics {clkq,energy,kick,all} sense-amp CLK-to-Q, energy, kickback benches\n"
+              "  noise [--short] [--corners ...]  sense-amp input-referred noise (.noise-sized trrandom, CDF fit)")
         return 0 if argv else 2
     cmd, rest = argv[0], argv[1:]
     if cmd == "spec":
@@ -28,6 +29,9 @@ def main(argv: list[str]) -> int:
     if cmd == "offset":
         from .blocks.sense_amp import offset
         return offset.main(rest)
+    if cmd == "noise":
+        from .blocks.sense_amp import noise
+        return noise.main(rest)
     if cmd == "dynamics":
         from .blocks.sense_amp import dynamics
         return dynamics.main(rest)

@@ -9,8 +9,12 @@ from pathlib import Path
 
 from . import pdk
 
-# FAST_STROBE_FIGURES redirects recording (e.g. a bench under development, or a planted-fault run)
-DEFAULT = Path(os.environ.get("FAST_STROBE_FIGURES", pdk.REPO / "reports" / "figures.json"))
+COMMITTED = pdk.REPO / "reports" / "figures.json"
+
+
+def default_path() -> Path:
+    """FAST_STROBE_FIGURES redirects recording (CI's short run, a bench under development, a fault run)."""
+    return Path(os.environ.get("FAST_STROBE_FIGURES", COMMITTED))
 FIELDS = ("figure", "block", "corner", "view", "value", "unit", "samples", "command")
 
 
@@ -18,8 +22,8 @@ def _key(r: dict) -> tuple:
     return (r["figure"], r["block"], r["corner"], r["view"], r.get("condition", ""))
 
 
-def load(path: Path | str = DEFAULT) -> list[dict]:
-    p = Path(path)
+def load(path: Path | str | None = None) -> list[dict]:
+    p = Path(path) if path else default_path()
     if not p.exists():
         return []
     data = json.loads(p.read_text())
@@ -32,7 +36,7 @@ def load(path: Path | str = DEFAULT) -> list[dict]:
 
 
 def record(figure: str, block: str, corner: str, view: str, value: float, unit: str, samples: int,
-           command: str, condition: str = "", path: Path | str = DEFAULT, **extra) -> dict:
+           command: str, condition: str = "", path: Path | str | None = None, **extra) -> dict:
     """Insert or replace one figure. A NaN or infinite value is refused: a bench that could not
     measure must raise, not record."""
     value = float(value)
@@ -43,7 +47,7 @@ def record(figure: str, block: str, corner: str, view: str, value: float, unit: 
     recs = [r for r in load(path) if _key(r) != _key(rec)]
     recs.append(rec)
     recs.sort(key=_key)
-    p = Path(path)
+    p = Path(path) if path else default_path()
     p.parent.mkdir(parents=True, exist_ok=True)
     tmp = p.with_suffix(".tmp")
     tmp.write_text(json.dumps({"figures": recs}, indent=1, ensure_ascii=False) + "\n")

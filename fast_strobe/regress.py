@@ -118,6 +118,12 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--only", help="comma-separated stage names (prefix match)")
     ap.add_argument("--no-faults", action="store_true")
     a = ap.parse_args(argv)
+    if not a.full and "FAST_STROBE_FIGURES" not in os.environ:
+        # the short run measures into its own file; reports/figures.json holds sign-off figures only
+        ci = pdk.BUILD / "ci" / "figures.json"
+        ci.unlink(missing_ok=True)
+        os.environ["FAST_STROBE_FIGURES"] = str(ci)
+    print(f"figures: {figs.default_path()}")
     _load_plugins()
     chosen = [s for s in STAGES if not a.only or any(s.name.startswith(o) for o in a.only.split(","))]
     t_all = time.perf_counter()

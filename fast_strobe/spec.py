@@ -161,7 +161,7 @@ def table(checks: list[Check]) -> str:
 def main(argv: list[str]) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="fast_strobe spec", description=__doc__)
-    ap.add_argument("figures", nargs="?", default=str(figs.DEFAULT))
+    ap.add_argument("figures", nargs="?", default=None, help="default: $FAST_STROBE_FIGURES or reports/figures.json")
     ap.add_argument("--spec", default=str(SPEC))
     ap.add_argument("--corners", help="comma-separated corners to check (default: each row's own)")
     ap.add_argument("--views", help="comma-separated views to check (default: each row's own)")

@@ -181,7 +181,7 @@ def bl_cap(corner: str, p: BitcellParams | None = None) -> dict:
 def record(figure: str, corner: str, value: float, unit: str, samples: int, command: str,
            condition: str = "", path=None, **extra) -> dict:
     return figures.record(figure, BLOCK, corner, "schematic", value, unit, samples, command, condition,
-                          path=path or figures.DEFAULT, **extra)
+                          path=path, **extra)
 
 
 def _stats(vals: list[float]) -> tuple[float, float, float]:

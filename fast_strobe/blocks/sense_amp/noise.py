@@ -1,0 +1,432 @@
+"""Sense-amp input-referred noise: a static .noise case sizes transient noise sources; many decisions
+around the threshold give a CDF whose fitted sigma is the input-referred noise (noise_irn), checked
+against the static prediction (noise_noise_ratio, ungraded).
+
+Why this way (an analog designer's reading of the circuit):
+
+* During the compare phase (CLK high) the precharge PMOS M4/M5 are off and the latch-input PMOS M6/M7
+  stay off until a drain node Di has fallen |Vtp| below VDD. Until then the circuit is an integrator:
+  the input pair's drain currents discharge CP on DIP/DIN, and the decision is the sign of the
+  integrated current difference when the latch fires. The noise that competes with the signal is
+  the pair's drain-current noise integrated over that window, T_int. Latch noise arrives after the
+  preamp gain (ΔV_D/V_in = gm T_int/CP, ~5 at tt) and the tail switch M3a is common mode, so both
+  are left out; so is the kT/C of the precharge (sampled before the window and divided by the same
+  gain: sqrt(2kT/12 fF)/5.7 = 0.15 mV at tt, ~5 % of the variance, ~2 % of sigma; not modelled on
+  either side). The static case and the transient thus describe the same noise, which is what makes
+  the cross-check meaningful.
+* Static case: the pair alone (from the parameters, the devices the schematic uses), gates at
+  bench.vcm(corner) with AC 1 on INP, VS and both drains held at the values a noiseless transient
+  (vid = 0, third cycle) shows half-way through the window. `.noise` on the differential drain current
+  (two noiseless CCVS, 1 V/A) gives S_diff (A²/Hz, one-sided, both devices); gm = output/input at
+  low frequency; the input-referred density is e_n = sqrt(S_diff)/gm. S_diff is read at
+  f_int = 1/(2 T_int), on the white floor (flicker corner ~1 MHz: 1/f is a slow offset drift for a
+  1 ns window, counted with the offset, not here). For another view (an extracted `dut`) the static
+  case stays the schematic's: it is the design's prediction, the transient is the view's measurement.
+* T_int is measured on the transient: CLK rising 50 % to the mean drain voltage reaching
+  VDD - |Vth(M6)|, with M6's Vth read from the device in the circuit at that instant (as biased:
+  DIBL makes it lower than the hand analysis's |Vtp| at |Vds| = 0.9 V, markedly at ff). If the drains
+  never get there (the latch never fires at vid = 0) there is no window and the corner raises.
+  An integrator over T_int has noise bandwidth 1/(2 T_int), so the static prediction is
+  sigma_pred = e_n * sqrt(1/(2 T_int)) (= sqrt(S_diff T_int / 2)/(gm T_int)).
+* Transient sources (ngspice devices make no transient noise): one gaussian current source from each
+  drain node to ground, independent, each of density S_diff/2 (the device's own share), i.e. at the
+  place where the noise really enters, so the real, time-varying gm and window of the circuit decide
+  how much of it reaches the decision. trrandom(2 TS 0 SIGMA 0) holds a gaussian value for TS:
+  one-sided density 2 SIGMA² TS at low frequency, noise bandwidth 1/(2 TS), so SIGMA = sqrt(S/(2 TS)).
+  TS = 50 ps: 10 GHz bandwidth, >20x the integrator's (T_int ~ 0.4-2 ns), and the 50 ps step that
+  the toolchain notes found accurate for a 100 MHz comparator. The window holds T_int/TS chunks,
+  which lowers the integrated variance by about TS/(3 T_int) (< 3 %, < 1.5 % in sigma). Clock edges
+  sit 12.3 ps off the TS grid (breakpoints on clock edges abort). trnoise is NOT used: it does not
+  reproduce with any seed setting; trrandom reproduces with `.option seed` (tested).
+* Decisions: levels vid = v0 + k*sigma_pred (k within +-2.25; +-2 short). v0 is the noiseless
+  threshold (the comparator's own offset moves the CDF centre; the fit finds the centre too), found
+  by a zoom in which every level is tried once after a forced 0 and once after a forced 1: the
+  comparator remembers its last decision, and the two thresholds differ (the hysteresis, recorded
+  beside the figure: 0.04 mV at tt, 0.26 mV at ff). A CDF taken over random previous decisions is a
+  mixture of two CDFs +-h/2 apart, which widens sigma by sqrt(1 + (h/2sigma)²) - 1 < 1 % here.
+  Every deck cycles through all levels in shuffled blocks (so hysteresis and drift act the same
+  way on every level), one trial per 10 ns cycle; decks are independent seeds
+  (mc_seed(seed, i)) run in parallel by sim.run_many. The fraction of ones vs vid is fitted by
+  maximum likelihood with a gaussian CDF (centre mu, sigma) = noise_irn; its standard error comes
+  from the Fisher information.
+* Cross-check tolerance: the ratio sigma_fit/sigma_pred is accepted within 0.6-1.6 (a test holds it
+  at tt). Why so wide: the static case freezes a pair whose current falls several-fold across the
+  window (dynamic bias: VS follows CTAIL), so one mid-window gm and S stand in for their time
+  averages (in weak/moderate inversion sigma ∝ sqrt(S)/gm changes by tens of % along the window),
+  and the window end (latch firing at |Vtp|) is a definition, sharp only to ~20 %; sigma goes as
+  1/sqrt(T_int). On top comes the fit's own statistical error (reported, ~11 % short, ~4 % full).
+  The short form (CI) is held to 0.5-2.0: ~2.5 of its standard errors on top.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ... import pdk, sim
+from . import bench, netlist
+from .params import SenseAmpParams, default
+
+CMD = "python -m fast_strobe noise"
+STATIC = "blocks/sense_amp/benches/noise_static.sp.j2"
+TRAN = "blocks/sense_amp/benches/noise_tran.sp.j2"
+TS = 50e-12            # noise-source hold time: bandwidth 1/(2 TS) = 10 GHz
+T_PHASE = 12.3e-12     # clock edges this far off the TS grid (T/2 and T are multiples of TS)
+T_STEP = 50e-12
+T_IN = 1e-9            # inputs change this long into the reset half of each cycle
+T_SLEW = 50e-12
+T_READ = 0.2e-9        # Q read this long before CLK falls (end of the compare half)
+RATIO_TOL = (0.6, 1.6)  # accepted sigma_fit / sigma_pred (see the docstring)
+RATIO_TOL_SHORT = (0.5, 2.0)  # short form: 200 decisions add ~+-25 % (2.5 standard errors)
+FIG_DIR = pdk.REPO / "reports" / "figures"
+
+
+@dataclass(frozen=True)
+class Form:
+    """How many decisions: `decks` independent seeds of `trials` cycles each, levels k*sigma_pred."""
+    levels: tuple[float, ...]
+    decks: int
+    trials: int
+
+
+SHORT = Form((-2.0, -1.0, 0.0, 1.0, 2.0), decks=4, trials=50)                  # 200 decisions (CI)
+FULL = Form((-2.25, -1.5, -0.75, 0.0, 0.75, 1.5, 2.25), decks=14, trials=105)  # 1470 decisions
+
+
+def _name(dut: str) -> str:
+    m = re.search(r"^\s*\.subckt\s+(\S+)", dut, re.M | re.I)
+    if not m:
+        raise ValueError("dut text defines no .subckt")
+    return m.group(1)
+
+
+# ---------------------------------------------------------------- transient decks
+
+def tran_deck(corner: str, vids: list[float], dut: str | None = None, sigma: float = 0.0,
+              seed: int | None = None, ts: float = TS, saves: tuple[str, ...] = ()) -> str:
+    """One trial per cycle: cycle k (k = 0 is start-up, vid = vids[0]) compares vids[k]."""
+    c, T = pdk.corner(corner), bench.T_CLK
+    dut = dut or bench.dut()
+    vcm = bench.vcm(corner)
+    pts = [(0.0, vids[0])]
+    for k in range(1, len(vids)):
+        pts += [(k * T + T_IN, vids[k - 1]), (k * T + T_IN + T_SLEW, vids[k])]
+    inp = [(t, vcm + v / 2) for t, v in pts]
+    inn = [(t, vcm - v / 2) for t, v in pts]
+    return sim.render(TRAN, corner=corner, header=bench.header(corner, seed=seed), dut=dut, name=_name(dut),
+                      vdd=c.vdd, t_rise=T / 2 + T_PHASE, t_edge=bench.T_EDGE, t_clk=T, inp=inp, inn=inn,
+                      sigma=sigma, ts=ts, t_step=T_STEP, t_stop=len(vids) * T,
+                      saves=("v(clk)", "v(q)", "v(outp)", "v(outn)", "v(dip)", "v(din)") + tuple(saves))
+
+
+def read_decisions(res: sim.Result, corner: str, n: int) -> np.ndarray:
+    """Q at the end of each compare phase of cycles 1..n-1 (bool). An undecided latch (OUTP, OUTN not
+    complementary at the read time) raises: the SR latch would hold the last decision and bias the CDF."""
+    vdd, T = pdk.corner(corner).vdd, bench.T_CLK
+    w = res.waves("time", "v(q)", "v(outp)", "v(outn)")
+    tr = (np.arange(1, n) + 1) * T + T_PHASE - T_READ   # cycle k: CLK falls at (k+1) T + T_PHASE
+    q, op, on = (np.interp(tr, w["time"], w[k]) for k in ("v(q)", "v(outp)", "v(outn)"))
+    bad = np.flatnonzero(np.abs(op - on) < vdd / 2)
+    if len(bad):
+        raise sim.SimulationError(res.deck, f"latch undecided at the end of cycle(s) {list(bad[:5] + 1)}")
+    return q > vdd / 2
+
+
+# ---------------------------------------------------------------- operating point and static case
+
+@dataclass(frozen=True)
+class Static:
+    corner: str
+    t_int: float      # s, integration window (CLK 50 % -> mean Di = VDD - |Vtp|)
+    vtp: float        # V, |Vtp| of the latch-input PMOS
+    vs: float         # V, common source at mid-window
+    vdp: float        # V, drains at mid-window
+    vdn: float
+    gm: float         # S, of the INP device at that point
+    s_diff: float     # A²/Hz, differential drain-current density (both devices) at f_int
+    f_int: float      # Hz, 1/(2 T_int)
+
+    @property
+    def e_n(self) -> float:
+        """Input-referred density (V/sqrt(Hz))."""
+        return math.sqrt(self.s_diff) / self.gm
+
+    @property
+    def sigma_pred(self) -> float:
+        """Static prediction of the input-referred rms over the window (V)."""
+        return self.e_n * math.sqrt(self.f_int)
+
+    def source_sigma(self, ts: float = TS, scale: float = 1.0) -> float:
+        """trrandom SIGMA (A) of each drain source: density S_diff/2 (times `scale`)."""
+        return math.sqrt(scale * self.s_diff / 2 / (2 * ts))
+
+
+def _first_crossing(t, y, level, t0, falling=True):
+    i0 = np.searchsorted(t, t0)
+    s = (y[i0:] < level) if falling else (y[i0:] > level)
+    j = int(np.argmax(s))
+    if not s[j] or j == 0:
+        return None
+    a, b = i0 + j - 1, i0 + j
+    return float(t[a] + (level - y[a]) * (t[b] - t[a]) / (y[b] - y[a]))
+
+
+def operating_point(corner: str, p: SenseAmpParams | None = None, group: str = "noise_op") -> dict:
+    """Noiseless transient of the schematic at vid = 0 (3 cycles): T_int and the mid-window voltages."""
+    p = p or default()
+    vdd = pdk.corner(corner).vdd
+    # |Vth| of M6 as biased in the circuit (source at VDD), whatever model and length it is drawn with
+    vth6 = f"@m.xsa.xm6.m{getattr(p, 'latch_in_model', 'sky130_fd_pr__pfet_01v8')}[vth]"
+    res = sim.run(tran_deck(corner, [0.0] * 3, netlist.subckt(p), saves=("v(xsa.vs)", vth6)), f"{group}_{corner}")
+    w = res.waves("time", "v(clk)", "v(dip)", "v(din)", "v(xsa.vs)", f"v({vth6})")  # raw names it v(@...)
+    t = w["time"]
+    t0 = _first_crossing(t, w["v(clk)"], vdd / 2, 2 * bench.T_CLK + T_IN, falling=False)
+    vth = np.abs(w[f"v({vth6})"])
+    # window end: the mean drain voltage first reaches VDD - |Vth(M6)| (Vth taken at that instant)
+    vd = 0.5 * (w["v(dip)"] + w["v(din)"])
+    t1 = _first_crossing(t, vd + vth, vdd, t0 + 20e-12) if t0 else None
+    vtp = float(np.interp(t1 if t1 else t[-1], t, vth))
+    if t0 is None or t1 is None:
+        raise sim.SimulationError(res.deck, f"no integration window: at vid = 0 the drains never fall |Vtp(M6)| = "
+                                  f"{vtp:.3f} V below VDD, so the latch does not fire")
+    tm = 0.5 * (t0 + t1)
+    at = lambda k: float(np.interp(tm, t, w[k]))
+    return dict(t_int=t1 - t0, vtp=vtp, vs=at("v(xsa.vs)"), vdp=at("v(dip)"), vdn=at("v(din)"))
+
+
+def static_case(corner: str, p: SenseAmpParams | None = None, group: str = "noise_static") -> Static:
+    """The .noise case at the mid-window operating point of `operating_point`."""
+    p = p or default()
+    op = operating_point(corner, p, f"{group}_op")
+    deck = sim.render(STATIC, corner=corner, header=bench.header(corner), vcm=bench.vcm(corner), p=p,
+                      vs=round(op["vs"], 6), vdp=round(op["vdp"], 6), vdn=round(op["vdn"], 6),
+                      points_per_decade=10, f_start=1e3, f_stop=1e11)
+    res = sim.run(deck, f"{group}_{corner}")
+    pl = sim.read_raw(res.raw)[0]
+    f = pl["frequency"].real
+    on, inn = np.abs(pl["onoise_spectrum"]), np.abs(pl["inoise_spectrum"])
+    gm = float(on[0] / inn[0])          # low frequency: free of the Cgd feed-through that .noise adds
+    f_int = 1 / (2 * op["t_int"])
+    s_diff = float(np.interp(np.log(f_int), np.log(f), on)) ** 2
+    return Static(corner, op["t_int"], op["vtp"], op["vs"], op["vdp"], op["vdn"], gm, s_diff, f_int)
+
+
+# ---------------------------------------------------------------- threshold search (noiseless)
+
+FORCE = 50e-3   # a trial is preceded by a cycle at -FORCE (decides 0) or +FORCE (decides 1)
+
+
+def threshold(corner: str, dut: str | None = None, span: float = 20e-3, resolution: float = 20e-6,
+              group: str = "noise_thr", points: int = 12) -> tuple[float, float]:
+    """Noiseless thresholds after a 0 and after a 1 decision (the comparator remembers its last
+    decision: hysteresis), by zooming: every round tries `points` levels in one deck, each once after
+    a forced 0 and once after a forced 1. Returns (v0, hysteresis): the mid-point of the two thresholds
+    and their difference (threshold after 0 minus after 1)."""
+    lo, hi = -span, span
+    for rnd in range(8):
+        lv = np.linspace(lo, hi, points)
+        step = lv[1] - lv[0]
+        vids = [0.0] + [x for v in lv for x in (-FORCE, float(v), FORCE, float(v))]
+        res = sim.run(tran_deck(corner, vids, dut), f"{group}_{corner}_r{rnd}")
+        d = read_decisions(res, corner, len(vids))
+        thr = []
+        for after in (d[1::4], d[3::4]):       # after a forced 0, after a forced 1
+            if after[0] or not after[-1]:
+                raise sim.SimulationError(res.deck, f"threshold outside [{lo * 1e3:.3f}, {hi * 1e3:.3f}] mV")
+            thr.append(lv[int(np.argmax(after))] - step / 2)   # first level deciding 1
+        if step <= resolution:
+            return 0.5 * (thr[0] + thr[1]), thr[0] - thr[1]
+        lo, hi = min(thr) - step, max(thr) + step
+    raise sim.SimulationError(res.deck, "threshold search did not converge")
+
+
+# ---------------------------------------------------------------- CDF fit
+
+@dataclass(frozen=True)
+class Fit:
+    mu: float
+    sigma: float
+    se_mu: float
+    se_sigma: float
+
+
+def fit_cdf(v: np.ndarray, ones: np.ndarray, n: np.ndarray) -> Fit:
+    """Maximum-likelihood gaussian CDF P(1) = Phi((v - mu)/sigma) through `ones` of `n` at each v."""
+    from scipy.optimize import minimize
+    from scipy.stats import norm
+    v, ones, n = (np.asarray(x, float) for x in (v, ones, n))
+    frac = ones / n
+    if not np.any((frac > 0) & (frac < 1)) or ones.sum() in (0, n.sum()):
+        raise ValueError("CDF fit needs at least one level with both outcomes")
+    scale = float(np.ptp(v)) or 1.0
+    x = (v - v.mean()) / scale     # fit in normalised units
+
+    def nll(th):
+        z = (x - th[0]) / math.exp(th[1])
+        lp, lq = norm.logcdf(z), norm.logsf(z)
+        return -float(np.sum(ones * lp + (n - ones) * lq))
+
+    best = min((minimize(nll, [m0, math.log(s0)], method="Nelder-Mead",
+                         options=dict(xatol=1e-9, fatol=1e-10, maxiter=4000))
+                for m0 in (-0.2, 0.0, 0.2) for s0 in (0.1, 0.3, 1.0)), key=lambda r: r.fun)
+    mu, s = best.x[0], math.exp(best.x[1])
+    if s > 10:  # no transition inside the levels
+        raise ValueError("CDF fit diverged: the levels do not straddle the transition")
+    z = (x - mu) / s
+    p = norm.cdf(z).clip(1e-12, 1 - 1e-12)
+    w = n * norm.pdf(z) ** 2 / (p * (1 - p)) / s ** 2
+    info = np.array([[w.sum(), (w * z).sum()], [(w * z).sum(), (w * z * z).sum()]])
+    cov = np.linalg.inv(info)
+    return Fit(mu * scale + v.mean(), s * scale, math.sqrt(cov[0, 0]) * scale, math.sqrt(cov[1, 1]) * scale)
+
+
+# ---------------------------------------------------------------- the bench
+
+@dataclass
+class NoiseResult:
+    corner: str
+    static: Static
+    v0: float                 # V, noiseless threshold (mid-point of after-0 and after-1)
+    hysteresis: float         # V, noiseless threshold after a 0 minus after a 1
+    levels: np.ndarray        # V, vid of each level
+    ones: np.ndarray
+    n: np.ndarray
+    fit: Fit
+    scale: float              # density multiplier applied to the sources
+    seed: int
+    ts: float
+    seconds: float            # wall time of the noisy transients
+    schedules: list = None    # per deck: level index of every trial
+    decisions: list = None    # per deck: Q of every trial (bool array)
+
+    @property
+    def sigma_pred(self) -> float:
+        return self.static.sigma_pred * math.sqrt(self.scale)
+
+    @property
+    def ratio(self) -> float:
+        return self.fit.sigma / self.sigma_pred
+
+
+def _schedule(levels: int, trials: int, seed: int, deck: int) -> list[int]:
+    """Level index per trial: shuffled blocks holding every level once (deterministic from the seed)."""
+    rng = np.random.default_rng([seed, deck])
+    idx: list[int] = []
+    while len(idx) < trials:
+        idx += list(rng.permutation(levels))
+    return idx[:trials]
+
+
+def measure(corner: str, form: Form = SHORT, dut: str | None = None, p: SenseAmpParams | None = None,
+            seed: int = 1, scale: float = 1.0, ts: float = TS, static: Static | None = None,
+            thr: tuple[float, float] | None = None, group: str | None = None) -> NoiseResult:
+    """Static case, threshold, then form.decks x form.trials noisy trials; fit. `scale` multiplies the
+    injected density (levels scale with sqrt(scale) so they stay within the same multiples of sigma)."""
+    group = group or f"noise_{corner}_s{seed}_x{scale:g}"
+    st = static or static_case(corner, p, f"{group}_static")
+    v0, hyst = thr or threshold(corner, dut, resolution=st.sigma_pred / 10, group=f"{group}_thr")
+    lv = v0 + np.array(form.levels) * st.sigma_pred * math.sqrt(scale)
+    sig = st.source_sigma(ts, scale)
+    decks, scheds = [], []
+    for i in range(form.decks):
+        sch = _schedule(len(lv), form.trials, seed, i)
+        scheds.append(sch)
+        vids = [float(lv[sch[0]])] + [float(lv[j]) for j in sch]   # cycle 0: start-up, not counted
+        decks.append((f"d{i:02d}", tran_deck(corner, vids, dut, sig, sim.mc_seed(seed, i), ts)))
+    t0 = time.perf_counter()
+    res = sim.run_many(decks, group)
+    secs = time.perf_counter() - t0
+    ones, n, dec = np.zeros(len(lv)), np.zeros(len(lv)), []
+    for r, sch in zip(res, scheds):
+        dec.append(read_decisions(r, corner, form.trials + 1))
+        np.add.at(ones, sch, dec[-1])
+        np.add.at(n, sch, 1)
+    return NoiseResult(corner, st, v0, hyst, lv, ones, n, fit_cdf(lv, ones, n), scale, seed, ts, secs, scheds, dec)
+
+
+def plot(r: NoiseResult, path: Path, view: str) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from scipy.stats import norm
+    frac = r.ones / r.n
+    err = np.sqrt(np.clip(frac * (1 - frac), 0.25 / r.n, None) / r.n)
+    x = np.linspace(r.levels.min() - 0.3 * np.ptp(r.levels), r.levels.max() + 0.3 * np.ptp(r.levels), 200)
+    fig, ax = plt.subplots(figsize=(4.4, 3.0), dpi=90)
+    ax.errorbar(r.levels * 1e3, frac, err, fmt="o", ms=4, capsize=2, label=f"{int(r.n.sum())} decisions")
+    ax.plot(x * 1e3, norm.cdf((x - r.fit.mu) / r.fit.sigma),
+            label=f"fit σ = {r.fit.sigma * 1e3:.3f} ± {r.fit.se_sigma * 1e3:.3f} mV")
+    ax.plot(x * 1e3, norm.cdf((x - r.fit.mu) / r.sigma_pred), "--",
+            label=f".noise static σ = {r.sigma_pred * 1e3:.3f} mV")
+    ax.set_xlabel("vid = INP − INN (mV)")
+    ax.set_ylabel("P(Q = 1)")
+    ax.set_title(f"sense-amp noise CDF, {r.corner} ({pdk.corner(r.corner).label}), {view}, "
+                 f"TS = {r.ts * 1e12:g} ps", fontsize=8)
+    ax.legend(fontsize=7, loc="upper left")
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+    return path
+
+
+def noise(corners=("tt", "ss", "ff"), form: Form = FULL, dut: str | None = None, view: str = "schematic",
+          seed: int = 1, record: bool = True, plots: bool = True, command: str = CMD) -> dict[str, NoiseResult]:
+    """noise_irn per corner (recorded, graded) and noise_noise_ratio (recorded, ungraded); CDF plots."""
+    out = {}
+    for c in corners:
+        r = measure(c, form, dut, seed=seed, group=f"noise_{view}_{c}")
+        out[c] = r
+        if plots:
+            plot(r, FIG_DIR / f"noise_cdf_{c}.png", view)
+        if record:
+            ex = dict(seed=seed, ts_ps=r.ts * 1e12, noise_bw_ghz=1 / (2 * r.ts) / 1e9,
+                      t_int_ps=r.static.t_int * 1e12, static_bw_mhz=r.static.f_int / 1e6,
+                      sigma_pred_mV=r.sigma_pred * 1e3, e_n_nV_rtHz=r.static.e_n * 1e9,
+                      se_mV=r.fit.se_sigma * 1e3, centre_mV=r.fit.mu * 1e3, hysteresis_mV=r.hysteresis * 1e3, levels=len(r.levels))
+            n = int(r.n.sum())
+            bench.record("noise_irn", c, view, r.fit.sigma * 1e3, "mV", n, command, **ex)
+            bench.record("noise_noise_ratio", c, view, r.ratio, "", n, command, graded=False,
+                         tolerance=list(RATIO_TOL), **ex)
+    return out
+
+
+def report(r: NoiseResult) -> str:
+    s = r.static
+    return (f"{r.corner}: noise_irn = {r.fit.sigma * 1e3:.4f} ± {r.fit.se_sigma * 1e3:.4f} mV "
+            f"(centre {r.fit.mu * 1e3:+.4f} mV, v0 {r.v0 * 1e3:+.4f} mV, hysteresis {r.hysteresis * 1e3:.4f} mV, {int(r.n.sum())} decisions, seed {r.seed}); "
+            f"static: T_int {s.t_int * 1e12:.0f} ps, BW 1/(2T_int) {s.f_int / 1e6:.0f} MHz, gm {s.gm * 1e6:.1f} uS, "
+            f"sqrt(S_diff) {math.sqrt(s.s_diff) * 1e12:.3f} pA/rtHz, e_n {s.e_n * 1e9:.2f} nV/rtHz, "
+            f"sigma_pred {r.sigma_pred * 1e3:.4f} mV; ratio {r.ratio:.3f}; "
+            f"sources TS {r.ts * 1e12:g} ps (BW {1 / (2 * r.ts) / 1e9:g} GHz), SIGMA "
+            f"{s.source_sigma(r.ts, r.scale) * 1e9:.2f} nA; transients {r.seconds:.1f} s")
+
+
+def main(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog=CMD, description=__doc__.splitlines()[0])
+    ap.add_argument("--corners", default="tt,ss,ff")
+    ap.add_argument("--short", action="store_true", help=f"{SHORT.decks * SHORT.trials} decisions per corner (CI)")
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--dut", type=Path, help="subckt file to test instead of the schematic")
+    ap.add_argument("--view", default="schematic")
+    ap.add_argument("--no-record", action="store_true")
+    a = ap.parse_args(argv)
+    cmd = CMD + (" --short" if a.short else "") + (f" --seed {a.seed}" if a.seed != 1 else "")
+    if a.dut:
+        cmd += f" --dut {a.dut} --view {a.view}"
+    t0, failed = time.perf_counter(), []
+    for c in a.corners.split(","):
+        try:
+            r = noise((c,), SHORT if a.short else FULL, a.dut.read_text() if a.dut else None, a.view, a.seed,
+                      not a.no_record, True, cmd)[c]
+            print(report(r))
+        except sim.SimulationError as e:   # one corner failing must not hide the others
+            failed.append(c)
+            print(f"{c}: NOT MEASURED: {e}".splitlines()[0])
+    print(f"wall {time.perf_counter() - t0:.1f} s")
+    return 1 if failed else 0
