@@ -10,7 +10,7 @@ from functools import lru_cache
 
 from . import pdk, sim
 
-_NAMES = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
+_NAMES = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8", "plvt": "sky130_fd_pr__pfet_01v8_lvt"}
 
 
 @dataclass(frozen=True)
@@ -25,12 +25,12 @@ class OP:
 @lru_cache(maxsize=None)
 def op(kind: str, w: float, l: float, vgs: float, vds: float, vsb: float = 0.0,
        corner: str = "tt") -> OP:
-    """Operating point of one device (magnitudes; for a pfet give positive |Vgs|, |Vds|, |Vsb|)."""
+    """Operating point of one device (kind n, p or plvt; magnitudes: for a pfet give positive |Vgs|, |Vds|, |Vsb|)."""
     c = pdk.corner(corner)
     dev = _NAMES[kind]
-    s = 1 if kind == "n" else -1
+    s = 1 if kind.startswith("n") else -1
     # source at vsb above bulk (n) / below bulk (p); bulk at 0 (n) or at vb (p)
-    vb = 0.0 if kind == "n" else 3.0
+    vb = 0.0 if kind.startswith("n") else 3.0
     vs = vb + s * vsb
     deck = f"""* device op {kind} w={w} l={l}
 {sim.models(c.process)}

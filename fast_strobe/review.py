@@ -67,6 +67,25 @@ def consistency(s: specmod.Spec, d: sizing.Design) -> list[tuple[str, bool, str]
     return out
 
 
+def feasibility(s: specmod.Spec, d: sizing.Design) -> list[tuple[str, float, str, bool, str]]:
+    """Each row's hand estimate for the design the analysis arrives at, against the limit in force:
+    (row, estimate, limit, holds, what drives it)."""
+    e, r = d.estimates, s.row
+    drive = {
+        "vos_sigma": "latch-input PMOS mismatch divided by the small preamp gain at the trip (|Vtp|/Veff)",
+        "noise_irn": "CP from the integration-noise law with ΔVtrip = |Vtp| of the latch input",
+        "energy_100mhz": "2·CP·VDD² with the noise-sized CP",
+        "clk_q_20mv": "preamp + regeneration + the NOR SR latch's own delay at ss",
+        "kickback_diff": "overlap capacitance of the input pair (the channel-charge kick at turn-on is extra)",
+        "read_access_64": "WL, replica, SAE path, CLK-to-Q, output",
+        "trim_range": "15 LSB of 4-bit magnitude + sign", "trim_step": "design LSB",
+    }
+    vals = {"vos_sigma": e["sigma_vos_mV"], "noise_irn": e["noise_mV"], "energy_100mhz": e["energy_fJ"],
+            "clk_q_20mv": e["clkq_ss_ps"], "kickback_diff": e["kick_mV"], "read_access_64": e["access_ss_ns"],
+            "trim_range": e["trim_range_mV"], "trim_step": e["trim_step_mV"]}
+    return [(rid, v, r(rid).limit_text(), r(rid).margin(v) >= 0, drive[rid]) for rid, v in vals.items()]
+
+
 def estimate_for(row: specmod.Row, d: sizing.Design) -> str:
     e = d.estimates
     return {
@@ -101,6 +120,24 @@ def render(s: specmod.Spec, d: sizing.Design) -> str:
     L += ["", "## Consistency of the table", "", "| Question | Holds | Numbers |", "|---|---|---|"]
     for q, ok, why in consistency(s, d):
         L.append(f"| {q} | {'yes' if ok else 'no'} | {why} |")
+    feas = feasibility(s, d)
+    L += ["", "## Feasibility of the table for the mandated topology (hand analysis)", "",
+          "Each row's estimate for the design the analysis arrives at. A row that does not hold here is a conflict",
+          "between rows for this topology at the SRAM common mode, not a tuning problem:", "",
+          "| Row | Estimate | Limit | Holds | Driven by |", "|---|---|---|---|---|"]
+    for rid, v, lim, ok, why in feas:
+        L.append(f"| {rid} | {v:g} | {lim} | {'yes' if ok else '**no**'} | {why} |")
+    steps = {x.name: x for x in d.steps}
+    trip = [x for x in d.steps if x.name.startswith("latch input sky130")]
+    L += ["", "Why: with the bitlines at VDD − swing/2 the dynamic bias stops the drains at Vcm − Vth(body) "
+          f"({steps['drain floor at ss, Vcm − Vth(body)'].value} V at ss). "
+          + " ".join(f"{x.name}: {x.value} V ({x.how.split(';')[-1].strip()})." for x in trip)
+          + " A low-Vt latch input trips, but only |Vtp| below VDD, where the preamp has given a gain of "
+          f"{steps['preamp gain at the latch trip'].value}: the latch inputs' mismatch then reaches the input almost "
+          "undivided, and the small ΔVtrip in the noise law asks for a large CP, which costs energy. The limits are "
+          "kept as reviewed; the conflict is reported to the product owner with these numbers (see the closing note of "
+          "the sense-amp issue): the architecture, not the limits, is the lever (bitline precharge level, latch "
+          "coupling).", ""]
     L += ["", "## Definitions fixed here", "",
           "- **Kickback**: each sense-amp input on a 50 fF capacitor to ground, precharged to the bitline common mode "
           "and then floating (precharge off, cell current omitted: the worst source impedance). Inputs 20 mV apart. "
@@ -135,8 +172,10 @@ def main(argv: list[str]) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(render(s, d))
     bad = [q for q, ok, _ in consistency(s, d) if not ok and not q.startswith(("Can a plain", "Does the brief's"))]
+    infeasible = [rid for rid, _, _, ok, _ in feasibility(s, d) if not ok]
     print(f"wrote {out}")
     if bad:
         print("inconsistent:", *bad, sep="\n  ")
-        return 1
-    return 0
+    if infeasible:
+        print("estimates outside their limits:", ", ".join(infeasible))
+    return 1 if bad else 0

@@ -145,6 +145,33 @@ meas tran tf trig v(a) val={c.vdd / 2} rise=1 targ v(b) val={c.vdd / 2} fall=1
     return 0.5 * (r["tr"] + r["tf"])
 
 
+def _sr_delay(corner: str, w_n: float = 0.42, w_p: float = 0.84) -> float:
+    """Set delay (S rising 50 % to Q rising 50 %) of the NOR SR latch alone, ideal 20 ps input edge,
+    loaded by a minimum inverter: the floor under any CLK-to-Q of this comparator."""
+    c = pdk.corner(corner)
+    nor = lambda y, a, b, i: (  # noqa: E731
+        f"XP1{i} m{i} {a} vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l=0.15\n"
+        f"XP2{i} {y} {b} m{i} vdd sky130_fd_pr__pfet_01v8 w={w_p} l=0.15\n"
+        f"XN1{i} {y} {a} 0 0 sky130_fd_pr__nfet_01v8 w={w_n} l=0.15\n"
+        f"XN2{i} {y} {b} 0 0 sky130_fd_pr__nfet_01v8 w={w_n} l=0.15\n")
+    deck = f"""* NOR SR latch set delay
+{sim.models(c.process)}
+.temp {c.temp}
+VDD vdd 0 {c.vdd}
+VS s 0 pulse(0 {c.vdd} 1n 20p 20p 2n 10n)
+VR r 0 0
+{nor("q", "r", "qb", 1)}{nor("qb", "s", "q", 2)}XL1 ql q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XL2 ql q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ic v(q)=0 v(qb)={c.vdd}
+.control
+tran 1p 3n uic
+meas tran tset trig v(s) val={c.vdd / 2} rise=1 targ v(q) val={c.vdd / 2} rise=1
+.endc
+.end
+"""
+    return sim.run(deck, f"sizing_sr_{corner}", expect=("tset",))["tset"]
+
+
 def _cell_read_current(corner: str, w_pg: float, w_pd: float, l: float) -> float:
     """Read current of one 6T half (PG of length l in series with PD, BL and WL at VDD), simulated."""
     c = pdk.corner(corner)
@@ -176,6 +203,11 @@ def _latch_tau(corner: str, c_out: float) -> float:
 
 
 PREAMP_SHARE = 0.4   # of the CLK-to-Q budget given to the preamp discharge
+TRIP_MARGIN = 0.15   # V: Di must get this far below the latch-input trip level at ss
+SHARE = dict(pair=0.6, latch=0.3)  # offset variance budget; the rest for precharge and latch NMOS
+GAMMA = 2.0          # drain-noise excess factor of the pair in moderate inversion (.noise, issue 3 bench)
+W_LATCH_IN_MAX = 2.0
+L_LATCH_IN_MAX = 1.0  # a longer latch input is too slow to regenerate
 T_SAE_FO4 = 2.5      # replica inverter + SAE buffer driving the sense-amp row, in FO4 delays
 LATCH = dict(w_p=0.84, w_n=0.42)  # latch inverters and switches: minimum-ish, as the reference's M6-M13 ratio
 
@@ -202,24 +234,44 @@ def design(targets: Targets | None = None) -> Design:
     steps += st
     sa_width = S("sense-amp width budget", round(2 * pitch, 3), "um", "two bitcell pitches")
 
-    # --- mismatch: the area of the input pair ---
+    # --- which latch-input device can Di turn on at ss? ---
+    # Dynamic bias ends the discharge when VS reaches Vcm − Vth(body): at a bitline common mode near
+    # VDD the drains cannot fall below about that, and M6/M7 need them below VDD − |Vtp|.
     nmm = pdk.mismatch("sky130_fd_pr__nfet_01v8")
-    pmm = pdk.mismatch("sky130_fd_pr__pfet_01v8")
     S("nfet mismatch coefficient (kit)", nmm.a_v_um * 1e3, "mV·um", "sw_mm_vth0_sky130_fd_pr__nfet_01v8, × geometry factors of delvto")
-    S("pfet mismatch coefficient (kit)", pmm.a_v_um * 1e3, "mV·um", "sw_mm_vth0_sky130_fd_pr__pfet_01v8")
-    sigma_dev = MARGIN["sigma"] * t.sigma_vos_mv * 1e-3 * math.sqrt(0.8) / math.sqrt(2)
+    floor_ss = vcm_ss - devices.op("n", 2.0, 1.0, 0.6, 0.5, 0.8, "ss").vth
+    S("drain floor at ss, Vcm − Vth(body)", round(floor_ss, 3), "V", "VS ≈ 0.8 V at extinction (body effect included, model)")
+    latch_kind = None
+    for kind, l_min in (("p", 0.15), ("plvt", 0.35)):
+        vt_ss = devices.op(kind, 1.0, l_min, 0.6, 0.9, 0.0, "ss").vth
+        trip = ss.vdd - vt_ss
+        ok = floor_ss < trip - TRIP_MARGIN
+        S(f"latch input {devices._NAMES[kind]}: trip level at ss", round(trip, 3), "V",
+          f"VDD − |Vtp| = {ss.vdd} − {vt_ss:.3f}; {'reachable' if ok else 'NOT reachable'} from the floor with {TRIP_MARGIN} V margin")
+        if ok:
+            latch_kind, latch_lmin = kind, l_min
+            break
+    if latch_kind is None:
+        latch_kind, latch_lmin = "plvt", 0.35
+        S("latch input device", 0, "", "no 1.8 V PMOS trips at ss: the comparator cannot decide there (limit kept; see the review)")
+    latch_model = devices._NAMES[latch_kind]
+    pmm = pdk.mismatch(latch_model)
+    S("latch-input pfet mismatch coefficient (kit)", pmm.a_v_um * 1e3, "mV·um", f"sw_mm_vth0_{latch_model}")
+    vtp = devices.op(latch_kind, 1.0, latch_lmin, 0.6, 0.9, 0.0, "tt").vth
+    vtp_ss = devices.op(latch_kind, 1.0, latch_lmin, 0.6, 0.9, 0.0, "ss").vth
+
+    # --- offset budget: input pair and latch inputs (referred through the preamp gain) ---
+    sigma_design = MARGIN["sigma"] * t.sigma_vos_mv * 1e-3
+    sigma_dev = sigma_design * math.sqrt(SHARE["pair"]) / math.sqrt(2)
     S("σ(Vth) allowed per input device", round(sigma_dev * 1e3, 3), "mV",
-      f"{MARGIN['sigma']}·σ limit; the pair takes 80 % of the offset variance (latch and precharge the rest); /√2 per device")
+      f"{MARGIN['sigma']}·σ limit; the pair takes {SHARE['pair']:.0%} of the variance, the latch inputs {SHARE['latch']:.0%}; /√2 per device")
 
     def pair_for(aspect: float) -> tuple[float, float]:
         l = _bisect(lambda l: nmm.sigma_vth(aspect * l, l) - sigma_dev, 0.15, 20.0)
         return snap(aspect * l), snap(l)
 
     # --- speed sets W/L, noise sets CP; iterate (CP depends on Veff of the pair, the pair on CP) ---
-    vtp = devices.op("p", 1.0, 0.15, 0.6, 0.9, 0.0, "tt").vth
-    vtp_ss = devices.op("p", 1.0, 0.15, 0.6, 0.9, 0.0, "ss").vth
     t_hot = max(c.temp for c in pdk.ACCEPTANCE) + 273.15
-    gamma = 1.0
     sn = MARGIN["noise"] * t.noise_mv * 1e-3
     t1_budget = PREAMP_SHARE * t.clkq_ps * 1e-12
     cp, veff = 10e-15, 0.15
@@ -233,16 +285,17 @@ def design(targets: Targets | None = None) -> Design:
         vth_in = devices.op("n", w_in, l_in, 0.6, 0.9, 0.0, "tt").vth
         g = devices.op("n", w_in, l_in, round(vth_in + 0.1, 4), 0.9, 0.0, "tt")
         veff = 2 / g.gm_id
-        cp_new = 2 * K_B * t_hot * gamma * veff / (sn ** 2 * vtp)
+        cp_new = 2 * K_B * t_hot * GAMMA * veff / (sn ** 2 * vtp)
         if abs(cp_new - cp) < 0.01e-15:
             break
         cp = cp_new
-    S("|Vtp| of the latch input PMOS (model), tt / ss", round(vtp, 4), "V",
+    S("|Vtp| of the latch input (model), tt", round(vtp, 4), "V",
       f"ΔVtrip: Di must fall this far to turn M6/M7 on (ss: {vtp_ss:.3f} V)")
     S("input pair gm/Id near extinction (model)", round(g.gm_id, 2), "1/V", "Vgs = Vth + 0.1 V, where dynamic bias drives the pair")
     S("input pair Veff = 2·Id/gm", round(veff, 4), "V", "")
     S("CP from noise", round(cp * 1e15, 2), "fF",
-      f"σn² = 2kTγ·Veff/(CP·ΔVtrip) (drain noise integrated over the signal); γ = 1, T = {t_hot:.0f} K, σn = {sn * 1e3:.2f} mV ({MARGIN['noise']}·limit)")
+      f"σn² = 2kTγ·Veff/(CP·ΔVtrip) (drain noise integrated over the signal); γ = {GAMMA} (the .noise of this pair in "
+      f"moderate inversion, issue 3), T = {t_hot:.0f} K, σn = {sn * 1e3:.2f} mV ({MARGIN['noise']}·limit)")
     i_ss = devices.op("n", w_in, l_in, round(vcm_ss - 0.1, 4), 0.8, 0.1, "ss").id
     t1 = 1.5 * cp * vtp_ss / i_ss
     S("input pair W/L from speed", aspect, "",
@@ -251,6 +304,25 @@ def design(targets: Targets | None = None) -> Design:
     S("input pair L", l_in, "um", "area from the per-device σ(Vth), with the kit's own geometry law")
     sig_in = nmm.sigma_vth(w_in, l_in)
     S("σ(Vth) per input device (model law)", round(sig_in * 1e3, 3), "mV", "A/√(WL)·fL·fW·fA")
+
+    # latch inputs: their Vth difference reaches the input divided by the preamp gain at the trip
+    a_pre = vtp / veff
+    sig_latch = sigma_design * math.sqrt(SHARE["latch"]) / math.sqrt(2) * a_pre
+    area_l = (pmm.sigma_vth(1.0, 1.0) / sig_latch) ** 2
+    l_lat = snap(min(L_LATCH_IN_MAX, max(latch_lmin, area_l / W_LATCH_IN_MAX)))
+    w_lat = snap(min(W_LATCH_IN_MAX, max(0.42, area_l / l_lat)))
+    sig_m6 = pmm.sigma_vth(w_lat, l_lat)
+    S("preamp gain at the latch trip", round(a_pre, 2), "", "ΔVD,diff/ΔVin ≈ |Vtp|/Veff (the offset Monte Carlo measured 4.8 for 0.84/0.15 standard PMOS inputs)")
+    S("latch input M6/M7 W × L", round(w_lat * l_lat, 3), "um²",
+      f"needed for σ(Vth) ≤ {sig_latch * 1e3:.1f} mV per device; drawn W = {w_lat}, L = {l_lat} ({latch_model}, "
+      f"capped at {W_LATCH_IN_MAX} × {L_LATCH_IN_MAX} um: σ(Vth) {sig_m6 * 1e3:.1f} mV)")
+
+    # physical part of CP: what the drain node does not already have (M6 gate, M1 overlap, junctions)
+    cp_par = devices.op(latch_kind, w_lat, l_lat, round(vtp + 0.2, 4), 0.9, 0.0, "tt").cgg + \
+        pdk.bsim_param("sky130_fd_pr__nfet_01v8", "cgdo") * 1e-6 * w_in + 1e-15
+    cp_phys = max(cp - cp_par, 0.0)
+    S("CP already on the drain node", round(cp_par * 1e15, 2), "fF",
+      f"M6 gate (model) + M1 overlap + 1 fF junctions; physical part {cp_phys * 1e15:.2f} fF")
 
     # --- kickback (checked, not sizing) ---
     cgdo = pdk.bsim_param("sky130_fd_pr__nfet_01v8", "cgdo") * 1e-6  # F/um
@@ -295,11 +367,13 @@ def design(targets: Targets | None = None) -> Design:
     tau = _latch_tau("ss", c_out)
     t2 = tau * math.log((ss.vdd / 2) / dv0)
     fo4 = {c: _fo4_delay(c) for c in ("tt", "ss", "ff")}
-    t3 = 2 * fo4["ss"] / 2
+    t3 = _sr_delay("ss")
     S("FO4 delay tt / ss (model)", round(fo4["tt"] * 1e12, 1), "ps", f"ss: {fo4['ss'] * 1e12:.1f} ps")
+    S("NOR SR latch set delay, ss (simulated alone, ideal input edge)", round(t3 * 1e12, 1), "ps",
+      "the floor the SR latch adds to any CLK-to-Q; a slow OUT edge adds more")
     clkq = S("CLK-to-Q at 20 mV, ss (estimate)", round((t1 + t2 + t3) * 1e12, 1), "ps",
              f"preamp {t1 * 1e12:.0f} + regeneration τ·ln(VDD/2/ΔV0) {t2 * 1e12:.0f} (τ = {tau * 1e12:.0f} ps, ΔV0 = {dv0 * 1e3:.0f} mV) "
-             f"+ SR latch two FO1 gates ≈ FO4 {t3 * 1e12:.0f}")
+             f"+ SR latch {t3 * 1e12:.0f}")
 
     # --- trim LSB ---
     lsb_lo = t.trim_range_mv / 15
@@ -362,8 +436,9 @@ def design(targets: Targets | None = None) -> Design:
     S("read access 64 rows, ss (estimate)", round(t_access * 1e9, 3), "ns",
       f"WL driver 2·FO4 + replica fire {t_fire * 1e12:.0f} ps + SAE path + CLK-to-Q + output 2·FO4")
 
-    sigma_est = math.sqrt(2) * sig_in / math.sqrt(0.8)
+    sigma_est = math.sqrt(2) * math.sqrt(sig_in ** 2 + (sig_m6 / a_pre) ** 2) / math.sqrt(SHARE['pair'] + SHARE['latch'])
     sa = dict(w_in=w_in, l_in=l_in, w_pre=0.84, l_pre=0.15, w_latch_p=LATCH["w_p"], w_latch_n=LATCH["w_n"],
+              latch_in_model=latch_model, w_latch_in=w_lat, l_latch_in=l_lat, cp_phys_fF=round(cp_phys * 1e15, 2),
               l_latch=0.15, w_tail=0.42, l_tail=0.15, w_dis=0.84, l_dis=0.15, cp_fF=round(cp * 1e15, 2))
     return Design(
         targets=t, vdd=vdd, vcm=vcm, pitch_um=pitch, sa_width_um=sa_width, sa=sa,
@@ -372,7 +447,7 @@ def design(targets: Targets | None = None) -> Design:
         bitcell=dict(bc, c_bl_fF=round(c_cell * 1e15, 3), icell_uA={c: round(i * 1e6, 2) for c, i in icell.items()}),
         replica=dict(k=k_for, swing_mV=swing, v_trip_frac=v_trip),
         estimates=dict(sigma_vos_mV=round(sigma_est * 1e3, 3),
-                       noise_mV=round(math.sqrt(2 * K_B * t_hot * gamma * veff / (cp * vtp)) * 1e3, 3),
+                       noise_mV=round(math.sqrt(2 * K_B * t_hot * GAMMA * veff / (cp * vtp)) * 1e3, 3),
                        energy_fJ=e_tot, clkq_ss_ps=clkq, kick_mV=round(kick * 1e3, 2),
                        access_ss_ns=round(t_access * 1e9, 3), trim_range_mV=round(15 * lsb, 2), trim_step_mV=round(lsb, 3),
                        swing_mV=swing),

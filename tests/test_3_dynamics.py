@@ -50,8 +50,11 @@ def test_cp_curve_measures_the_mim():
     ca, dw = energy.pdk.cap_mim()
     p = default()
     mim = ca * (p.cp_w + dw) * (p.cp_l + dw)
-    # at the precharged level the node is the MIM plus a few fF of device parasitics
-    assert mim < cp[-1] < mim + 6e-15
+    # at the precharged level the node is the MIM, the latch-input gate (M6) and a few fF of parasitics
+    from fast_strobe import devices
+    kind = "plvt" if p.latch_in_model.endswith("lvt") else "p"
+    m6 = devices.op(kind, p.w_latch_in, p.l_latch_in, 0.0, 0.9, 0.0, "tt").cgg
+    assert mim < cp[-1] < mim + m6 + 6e-15
 
 
 def test_kickback_nonzero_symmetric(corner):

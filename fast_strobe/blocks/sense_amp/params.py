@@ -3,10 +3,13 @@ for planted faults (so a faulty variant is built by the generator, never hand-ed
 from __future__ import annotations
 
 import json
+import math
 from dataclasses import asdict, dataclass, replace
 from functools import lru_cache
 
 from ... import pdk, sizing
+
+PAIR_FINGER_W_MAX = 1.40  # widest input-pair finger the layout draws (issue 4)
 
 
 @dataclass(frozen=True)
@@ -41,6 +44,17 @@ class SenseAmpParams:
     fault_narrow_m1: float = 0.0  # fractional narrowing of M1 only (0.2 = 20 % narrower)
 
     @property
+    def in_fingers(self) -> int:
+        """Fingers per input device drawn in the layout (issue 4): 2k, k per column of the cross-coupled
+        pair, each finger at most PAIR_FINGER_W_MAX wide. nf_in is not changed by it (netgen adds W)."""
+        return 2 * max(1, math.ceil(self.w_in / (2 * PAIR_FINGER_W_MAX) - 1e-9))
+
+    @property
+    def w_in_finger(self) -> float:
+        """Width of one drawn input-pair finger (and of the pair's dummies)."""
+        return round(self.w_in / self.in_fingers, 4)
+
+    @property
     def w_m1(self) -> float:
         return round(self.w_in * (1 - self.fault_narrow_m1), 3)
 
@@ -51,17 +65,16 @@ class SenseAmpParams:
         return json.dumps(asdict(self))
 
 
-# Parasitic part of CP expected on each drain node before any physical capacitor: M1 drain overlap and
-# junction, M4 drain, M6 gate. The physical MIM makes up the rest of the noise-sized CP (min 2x2 um).
-CP_PARASITIC_F = 3e-15
-
-
 @lru_cache(maxsize=1)
 def default() -> SenseAmpParams:
     d = sizing.cached()
     ca, dw = pdk.cap_mim()
-    need = max(d.sa["cp_fF"] * 1e-15 - CP_PARASITIC_F, 0.0)
-    side = max(2.0, sizing.snap((need / ca) ** 0.5 - dw))
+    need = d.sa["cp_phys_fF"] * 1e-15
+    # a square MIM of the physical CP; none if the node already has it (a MIM is at least 2 x 2 um)
+    side = sizing.snap((need / ca) ** 0.5 - dw) if need > ca * (2.0 + dw) ** 2 / 2 else 0.0
+    side = max(side, 2.0) if side else 0.0
     return SenseAmpParams(w_in=d.sa["w_in"], l_in=d.sa["l_in"], w_tail=d.sa["w_tail"], w_dis=d.sa["w_dis"],
                           w_pre=d.sa["w_pre"], w_latch_p=d.sa["w_latch_p"], w_latch_n=d.sa["w_latch_n"],
+                          latch_in_model=d.sa["latch_in_model"], w_latch_in=d.sa["w_latch_in"],
+                          l_latch_in=d.sa["l_latch_in"],
                           ctail_w=d.ctail["w"], ctail_l=d.ctail["l"], cp_w=side, cp_l=side)

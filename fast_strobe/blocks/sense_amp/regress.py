@@ -34,7 +34,7 @@ def _line(rid: str, corner: str, value: float | None, unit: str, note: str = "")
 
 
 def benches(full: bool) -> list[regress.Line]:
-    from . import delay, energy, kickback, offset
+    from . import delay, energy, kickback, noise, offset
     out = []
     n = 40 if full else 6
     for c in CORNERS:
@@ -51,6 +51,12 @@ def benches(full: bool) -> list[regress.Line]:
         out.append(_line("energy_100mhz", c, max(x.energy for x in e) * 1e15, "fJ"))
         k = kickback.kickback(c, full=full)
         out.append(_line("kickback_diff", c, max(x.diff for x in k) * 1e3, "mV"))
+        try:
+            r = noise.noise((c,), form=noise.FULL if full else noise.SHORT, plots=full)[c]
+            out.append(_line("noise_irn", c, r.fit.sigma * 1e3, "mV", f" (.noise ratio {r.ratio:.2f})"))
+        except (sim.SimulationError, RuntimeError, ValueError) as e:
+            out.append(_line("noise_irn", c, None, "mV"))
+            print(f"noise {c}: {str(e).splitlines()[0]}")
     return out
 
 

@@ -9,17 +9,17 @@ points simulated with ngspice). After this review the limits are fixed.
 | Row | Brief | In force | Status | Hand estimate | Reason |
 |---|---|---|---|---|---|
 | Supply range over which every row holds | 1.8 V ±10 % | 1.62–1.98 V | confirmed | acceptance corners 1.62 / 1.8 / 1.98 V | Confirmed. Checked as coverage: every other row must be measured at the 1.62 V (ss) and 1.98 V (ff) acceptance corners. |
-| σ(Vos), untrimmed | ≤ 5 mV | ≤ 3 mV | revised | 2.397 mV | Revised 5 → 3 mV (tighter). The brief also asks a residual ≤ 1 mV on every one of 40 samples with a 4-bit trim whose step is ≤ 1 mV: the trim can then span at most ±15 LSB ≤ ±15 mV. To hold the residual on every sample the range must reach |mean| + 3σ (P(one of 40 samples beyond 3σ) ≈ 10 %). At σ = 5 mV that is ≥ 16 mV, beyond any 4-bit trim at ≤ 1 mV step. With σ ≤ 3 mV and |mean| ≤ 1 mV it is 10 mV, which a 4-bit magnitude + sign trim reaches with an LSB between 0.67 and 1 mV. The hand analysis sizes the input pair for σ ≈ 2.5 mV (reports/spec-review.md). |
+| σ(Vos), untrimmed | ≤ 5 mV | ≤ 3 mV | revised | 5.522 mV | Revised 5 → 3 mV (tighter). The brief also asks a residual ≤ 1 mV on every one of 40 samples with a 4-bit trim whose step is ≤ 1 mV: the trim can then span at most ±15 LSB ≤ ±15 mV. To hold the residual on every sample the range must reach |mean| + 3σ (P(one of 40 samples beyond 3σ) ≈ 10 %). At σ = 5 mV that is ≥ 16 mV, beyond any 4-bit trim at ≤ 1 mV step. With σ ≤ 3 mV and |mean| ≤ 1 mV it is 10 mV, which a 4-bit magnitude + sign trim reaches with an LSB between 0.67 and 1 mV. The hand analysis sizes the input pair for σ ≈ 2.5 mV (reports/spec-review.md). |
 | Systematic offset |mean(Vos)|, untrimmed (row added) | (not in the brief) | ≤ 1 mV | added | 0 (symmetric; layout issue checks the centroid) | Added: the trim-range budget |mean| + 3σ assumes it; a layout asymmetry shows up here before it eats the trim range. |
 | Trim range (smaller of the two directions) | ≥ ±8 mV | ≥ 10 mV | revised | ±12.5 mV | Revised ±8 → ±10 mV (tighter). ±8 mV covers only 1.6σ at the brief's σ = 5 mV (≈ 4 of 40 samples outside) and 2.7σ at the revised 3 mV. |mean| + 3σ = 1 + 3·3 = 10 mV. A plain 4-bit code cannot give ≥ ±8 mV at ≤ 1 mV step (16 levels span at most 15 mV in all, ±7.5 mV); the trim is therefore 4-bit magnitude + sign: a binary-weighted 4-bit bank on each drain node, the sign bit choosing the node (±15 LSB, a 5-bit trim register). |
 | Trim step (largest LSB over the codes) | ≤ 1 mV | ≤ 1 mV | confirmed | 0.833 mV | Confirmed. With range ≥ 10 mV over 15 LSB the LSB must also stay ≥ 0.67 mV at every corner (design centre 0.83 mV). |
 | Residual offset after calibration, worst of 40 samples | ≤ 1 mV | ≤ 1 mV | confirmed | ≤ 0.52 mV | Confirmed. Quantisation leaves ≤ LSB/2 ≤ 0.5 mV; the rest covers DNL and the 0.1 mV SAR resolution. |
 | Input-referred noise (rms) | ≤ 0.6 mV rms (trnoise sized from .noise, checked against .noise on a static case) | ≤ 0.6 mV | confirmed | 0.48 mV | Confirmed. CP is sized for 0.48 mV (25 % margin) at 125 °C from the integration-noise law. |
-| CLK-to-Q delay at 20 mV input difference | ≤ 300 ps at ss | ≤ 300 ps | confirmed | 255.8 ps (ss) | Confirmed. Hand estimate at ss/−40 °C/1.62 V in reports/spec-review.md. |
-| Energy per comparison at 100 MHz (VDD supply, worst input difference) | ≤ 100 fJ | ≤ 100 fJ | confirmed | 54.47 fJ (tt) | Confirmed. Preamp 2·CP·VDD² − CP·VDD·(VD1+VD2) plus latch and SR latch, estimated in reports/spec-review.md; CLK driver energy is the clock tree's and is not counted. |
-| Kickback onto a 50 fF bitline: peak differential disturbance | ≤ 10 mV | ≤ 10 mV | confirmed | 6.63 mV | Confirmed, and defined: each input is a 50 fF capacitor to ground, precharged to the bitline common mode through the precharge device, which is then opened (the bitline floats during sensing, the worst source impedance; a cell's µA-level current is omitted). Inputs start 20 mV apart. Kickback is the peak of |Δ(VBL − VBLB)| over one comparison, relative to the value just before the CLK edge. The common-mode disturbance is reported as a figure too (not graded: both bitlines move together and the decision is already taken). |
-| Bitline swing at strobe (BL − BLB at the SAE 50 % crossing), 16/64/128 rows | 60–180 mV | 60–180 mV | confirmed | 16 rows 158.5–172.9 mV, 64 rows 116.7–123.1 mV, 128 rows 120.2–124.1 mV | Confirmed. Measured on the real bitline pair at the instant SAE crosses VDD/2; the replica k of N is chosen per height by the sizing code. |
-| Read access, 64 rows (CLK rising 50 % to data out 50 %) | ≤ 2 ns at ss | ≤ 2 ns | confirmed | 0.953 ns (ss) | Confirmed. Hand estimate at ss in reports/spec-review.md. |
+| CLK-to-Q delay at 20 mV input difference | ≤ 300 ps at ss | ≤ 300 ps | confirmed | 311.7 ps (ss) | Confirmed. Hand estimate at ss/−40 °C/1.62 V in reports/spec-review.md. |
+| Energy per comparison at 100 MHz (VDD supply, worst input difference) | ≤ 100 fJ | ≤ 100 fJ | confirmed | 149.99 fJ (tt) | Confirmed. Preamp 2·CP·VDD² − CP·VDD·(VD1+VD2) plus latch and SR latch, estimated in reports/spec-review.md; CLK driver energy is the clock tree's and is not counted. |
+| Kickback onto a 50 fF bitline: peak differential disturbance | ≤ 10 mV | ≤ 10 mV | confirmed | 11.36 mV | Confirmed, and defined: each input is a 50 fF capacitor to ground, precharged to the bitline common mode through the precharge device, which is then opened (the bitline floats during sensing, the worst source impedance; a cell's µA-level current is omitted). Inputs start 20 mV apart. Kickback is the peak of |Δ(VBL − VBLB)| over one comparison, relative to the value just before the CLK edge. The common-mode disturbance is reported as a figure too (not graded: both bitlines move together and the decision is already taken). |
+| Bitline swing at strobe (BL − BLB at the SAE 50 % crossing), 16/64/128 rows | 60–180 mV | 60–180 mV | confirmed | 16 rows 157.2–170.9 mV, 64 rows 116.4–122.4 mV, 128 rows 120.0–124.1 mV | Confirmed. Measured on the real bitline pair at the instant SAE crosses VDD/2; the replica k of N is chosen per height by the sizing code. |
+| Read access, 64 rows (CLK rising 50 % to data out 50 %) | ≤ 2 ns at ss | ≤ 2 ns | confirmed | 1.01 ns (ss) | Confirmed. Hand estimate at ss in reports/spec-review.md. |
 | Sense-amp width / (two bitcell pitches) | within two bitcell pitches | ≤ 1 | confirmed | budget 7.4 um = 2 × 3.7 um (estimated pitch) | Confirmed; checked as a ratio of the drawn sense-amp width to twice the drawn bitcell pitch (both from layout). |
 
 ## Consistency of the table
@@ -29,11 +29,30 @@ points simulated with ngspice). After this review the limits are fixed.
 | Can a plain 4-bit code give step ≤ 1 mV and range ≥ ±8 mV at once? | no | 16 codes at ≤ 1 mV span at most 15 LSB = 15 mV in all, ±7.5 mV around the centre < ±8 mV. No: the trim needs a sign. 4-bit magnitude + sign (a 4-bit binary bank on each drain node, the sign choosing the node) spans ±15 LSB = ±15 mV. |
 | Does 4-bit magnitude + sign meet the range in force at a legal step? | yes | LSB window range/15 … step = 0.667 … 1 mV; design LSB 0.833 mV gives ±12.5 mV. |
 | Does the brief's trim range cover the spread of 40 untrimmed samples at the brief's σ? | no | At σ = 5 mV, ±8 mV is ±1.6σ: P(some of 40 samples outside) = 0.990, expected 4.4 samples outside. No. |
-| Does the range in force cover 40 samples at the σ and mean in force? | yes | |mean| + 3σ = 1 + 3·3 = 10 mV ≤ 10 mV; P(some of 40 samples outside) = 0.057 at the limits; at the design estimate σ = 2.397 mV it is 7.36e-06. |
+| Does the range in force cover 40 samples at the σ and mean in force? | yes | |mean| + 3σ = 1 + 3·3 = 10 mV ≤ 10 mV; P(some of 40 samples outside) = 0.057 at the limits; at the design estimate σ = 5.522 mV it is 6.15e-01. |
 | Can the residual limit hold on every sample? | yes | quantisation ≤ LSB/2 = 0.5 mV + SAR resolution 0.1 mV = 0.6 mV ≤ 1 mV, leaving 0.4 mV for DNL and noise in the calibration sweep. |
 | Is the minimum swing at strobe enough for the trimmed sense amp? | yes | residual 1 + 6σ noise 3.6 + kickback 10 = 14.6 mV ≤ 60 mV (untrimmed, |mean|+3σ = 10 mV would also fit). |
-| Is the read-access limit consistent with the CLK-to-Q limit? | yes | CLK-to-Q ≤ 300 ps is under a third of 2000 ps; the rest is WL rise, bitline development and output (estimate 0.953 ns in all). |
-| Does the noise-sized CP fit the energy limit? | yes | CP = 9.55 fF: preamp + latch ≈ 54.47 fJ ≤ 100 fJ. The limit bounds CP below ≈ 15 fF (full discharge of both drains), so the noise limit (σn ∝ 1/√CP) cannot be tightened much past ≈ 0.38 mV. |
+| Is the read-access limit consistent with the CLK-to-Q limit? | yes | CLK-to-Q ≤ 300 ps is under a third of 2000 ps; the rest is WL rise, bitline development and output (estimate 1.01 ns in all). |
+| Does the noise-sized CP fit the energy limit? | no | CP = 42.93 fF: preamp + latch ≈ 149.99 fJ ≤ 100 fJ. The limit bounds CP below ≈ 15 fF (full discharge of both drains), so the noise limit (σn ∝ 1/√CP) cannot be tightened much past ≈ 0.80 mV. |
+
+## Feasibility of the table for the mandated topology (hand analysis)
+
+Each row's estimate for the design the analysis arrives at. A row that does not hold here is a conflict
+between rows for this topology at the SRAM common mode, not a tuning problem:
+
+| Row | Estimate | Limit | Holds | Driven by |
+|---|---|---|---|---|
+| vos_sigma | 5.522 | ≤ 3 mV | **no** | latch-input PMOS mismatch divided by the small preamp gain at the trip (|Vtp|/Veff) |
+| noise_irn | 0.48 | ≤ 0.6 mV | yes | CP from the integration-noise law with ΔVtrip = |Vtp| of the latch input |
+| energy_100mhz | 149.99 | ≤ 100 fJ | **no** | 2·CP·VDD² with the noise-sized CP |
+| clk_q_20mv | 311.7 | ≤ 300 ps | **no** | preamp + regeneration + the NOR SR latch's own delay at ss |
+| kickback_diff | 11.36 | ≤ 10 mV | **no** | overlap capacitance of the input pair (the channel-charge kick at turn-on is extra) |
+| read_access_64 | 1.01 | ≤ 2 ns | yes | WL, replica, SAE path, CLK-to-Q, output |
+| trim_range | 12.5 | ≥ 10 mV | yes | 15 LSB of 4-bit magnitude + sign |
+| trim_step | 0.833 | ≤ 1 mV | yes | design LSB |
+
+Why: with the bitlines at VDD − swing/2 the dynamic bias stops the drains at Vcm − Vth(body) (0.726 V at ss). latch input sky130_fd_pr__pfet_01v8: trip level at ss: 0.768 V (NOT reachable from the floor with 0.15 V margin). latch input sky130_fd_pr__pfet_01v8_lvt: trip level at ss: 1.079 V (reachable from the floor with 0.15 V margin). A low-Vt latch input trips, but only |Vtp| below VDD, where the preamp has given a gain of 2.22: the latch inputs' mismatch then reaches the input almost undivided, and the small ΔVtrip in the noise law asks for a large CP, which costs energy. The limits are kept as reviewed; the conflict is reported to the product owner with these numbers (see the closing note of the sense-amp issue): the architecture, not the limits, is the lever (bitline precharge level, latch coupling).
+
 
 ## Definitions fixed here
 
@@ -56,45 +75,52 @@ points simulated with ngspice). After this review the limits are fixed.
 | bitcell pitch (estimate) | 3.7 | um | 2·ndiff + 2·(ndiff to nwell) + nwell + difftap.3 (half a space to each neighbour) |
 | sense-amp width budget | 7.4 | um | two bitcell pitches |
 | nfet mismatch coefficient (kit) | 3.356 | mV·um | sw_mm_vth0_sky130_fd_pr__nfet_01v8, × geometry factors of delvto |
-| pfet mismatch coefficient (kit) | 5.856 | mV·um | sw_mm_vth0_sky130_fd_pr__pfet_01v8 |
-| σ(Vth) allowed per input device | 1.518 | mV | 0.8·σ limit; the pair takes 80 % of the offset variance (latch and precharge the rest); /√2 per device |
-| |Vtp| of the latch input PMOS (model), tt / ss | 0.6244 | V | ΔVtrip: Di must fall this far to turn M6/M7 on (ss: 0.852 V) |
-| input pair gm/Id near extinction (model) | 16 | 1/V | Vgs = Vth + 0.1 V, where dynamic bias drives the pair |
-| input pair Veff = 2·Id/gm | 0.125 | V |  |
-| CP from noise | 9.55 | fF | σn² = 2kTγ·Veff/(CP·ΔVtrip) (drain noise integrated over the signal); γ = 1, T = 398 K, σn = 0.48 mV (0.8·limit) |
-| input pair W/L from speed | 1.107 |  | ss start current I0 = 101.7 uA so that 1.5·CP·|Vtp,ss|/I0 = 120 ps ≤ 0.4·CLK-to-Q limit |
-| input pair W | 2.54 | um |  |
-| input pair L | 2.3 | um | area from the per-device σ(Vth), with the kit's own geometry law |
-| σ(Vth) per input device (model law) | 1.516 | mV | A/√(WL)·fL·fW·fA |
+| drain floor at ss, Vcm − Vth(body) | 0.726 | V | VS ≈ 0.8 V at extinction (body effect included, model) |
+| latch input sky130_fd_pr__pfet_01v8: trip level at ss | 0.768 | V | VDD − |Vtp| = 1.62 − 0.852; NOT reachable from the floor with 0.15 V margin |
+| latch input sky130_fd_pr__pfet_01v8_lvt: trip level at ss | 1.079 | V | VDD − |Vtp| = 1.62 − 0.541; reachable from the floor with 0.15 V margin |
+| latch-input pfet mismatch coefficient (kit) | 10.89 | mV·um | sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt |
+| σ(Vth) allowed per input device | 1.315 | mV | 0.8·σ limit; the pair takes 60% of the variance, the latch inputs 30%; /√2 per device |
+| |Vtp| of the latch input (model), tt | 0.283 | V | ΔVtrip: Di must fall this far to turn M6/M7 on (ss: 0.541 V) |
+| input pair gm/Id near extinction (model) | 15.71 | 1/V | Vgs = Vth + 0.1 V, where dynamic bias drives the pair |
+| input pair Veff = 2·Id/gm | 0.1273 | V |  |
+| CP from noise | 42.93 | fF | σn² = 2kTγ·Veff/(CP·ΔVtrip) (drain noise integrated over the signal); γ = 2.0 (the .noise of this pair in moderate inversion, issue 3), T = 398 K, σn = 0.48 mV (0.8·limit) |
+| input pair W/L from speed | 3.12 |  | ss start current I0 = 290.6 uA so that 1.5·CP·|Vtp,ss|/I0 = 120 ps ≤ 0.4·CLK-to-Q limit |
+| input pair W | 4.775 | um |  |
+| input pair L | 1.53 | um | area from the per-device σ(Vth), with the kit's own geometry law |
+| σ(Vth) per input device (model law) | 1.313 | mV | A/√(WL)·fL·fW·fA |
+| preamp gain at the latch trip | 2.22 |  | ΔVD,diff/ΔVin ≈ |Vtp|/Veff (the offset Monte Carlo measured 4.8 for 0.84/0.15 standard PMOS inputs) |
+| latch input M6/M7 W × L | 2 | um² | needed for σ(Vth) ≤ 2.1 mV per device; drawn W = 2.0, L = 1.0 (sky130_fd_pr__pfet_01v8_lvt, capped at 2.0 × 1.0 um: σ(Vth) 7.7 mV) |
+| CP already on the drain node | 8.23 | fF | M6 gate (model) + M1 overlap + 1 fF junctions; physical part 34.70 fF |
 | nfet gate-drain overlap cgdo (kit) | 0.2449 | fF/um | bin 1 of nshort_model |
-| input gate capacitance on each bitline (model) | 34.38 | fF |  |
-| kickback (estimate) | 6.63 | mV | cgdo·W·ΔVD,diff/(50 fF + Cgg), ΔVD,diff = VDD/2 (loser stops near the latch trip, winner falls further) |
-| CTAIL target | 27.3 | fF | CP/CTAIL = 0.35 (reference) as the start |
-| CTAIL as cap_mim_m3_1 | 27.31 | fF | w = 4.0 um, l = 3.14 um; C = ca·(w+dw)(l+dw) with ca, dw from the kit; 2 um minimum (Magic's generator) |
-| drains at the end of the comparison | 1.017 | V | extinction at VS = Vcm − Vth(body) = 1.017 V; charge-sharing floor 2CP·VDD/(2CP+CTAIL) = 0.741 V; the higher of the two ends the discharge |
-| preamp energy 2·CP·VDD² − CP·VDD·(VD1+VD2) | 26.94 | fJ | VD1 + VD2 = 2.033 V |
+| input gate capacitance on each bitline (model) | 42.67 | fF |  |
+| kickback (estimate) | 11.36 | mV | cgdo·W·ΔVD,diff/(50 fF + Cgg), ΔVD,diff = VDD/2 (loser stops near the latch trip, winner falls further) |
+| CTAIL target | 122.7 | fF | CP/CTAIL = 0.35 (reference) as the start |
+| CTAIL as cap_mim_m3_1 | 122.7 | fF | w = 4.0 um, l = 14.63 um; C = ca·(w+dw)(l+dw) with ca, dw from the kit; 2 um minimum (Magic's generator) |
+| drains at the end of the comparison | 1.008 | V | extinction at VS = Vcm − Vth(body) = 1.008 V; charge-sharing floor 2CP·VDD/(2CP+CTAIL) = 0.741 V; the higher of the two ends the discharge |
+| preamp energy 2·CP·VDD² − CP·VDD·(VD1+VD2) | 122.5 | fJ | VD1 + VD2 = 2.015 V |
 | latch + SR latch energy | 27.53 | fJ | one output node (4.2 fF: gate caps of the other inverter and a NOR, 2 fF wiring) charged to VDD, plus an SR-latch toggle of the same size |
-| energy per comparison (estimate, tt) | 54.47 | fJ |  |
+| energy per comparison (estimate, tt) | 150 | fJ |  |
 | FO4 delay tt / ss (model) | 62.5 | ps | ss: 87.8 ps |
-| CLK-to-Q at 20 mV, ss (estimate) | 255.8 | ps | preamp 120 + regeneration τ·ln(VDD/2/ΔV0) 48 (τ = 16 ps, ΔV0 = 43 mV) + SR latch two FO1 gates ≈ FO4 88 |
+| NOR SR latch set delay, ss (simulated alone, ideal input edge) | 136.4 | ps | the floor the SR latch adds to any CLK-to-Q; a slow OUT edge adds more |
+| CLK-to-Q at 20 mV, ss (estimate) | 311.7 | ps | preamp 120 + regeneration τ·ln(VDD/2/ΔV0) 55 (τ = 16 ps, ΔV0 = 27 mV) + SR latch 136 |
 | trim LSB window | 0.667 | mV | range/15 ≤ LSB ≤ step: 0.667 … 1.0 mV |
 | trim LSB (design centre) | 0.833 | mV | range at this LSB ±12.50 mV |
-| trim ΔC per LSB on a drain node | 0.127 | fF | Vos = (Veff/2)·ΔC/CP |
-| bitline capacitance per cell | 0.529 | fF | half a shared 0.3 um PG drain (cj 1.35 fF/um²) + 0.12 fF/um over one pitch (issue 5 replaces it by extraction) |
-| pass-gate length | 1.7 | um | shortest L for which Icell·t_SAE/C_BL + VDD(1−Vm)/k fits the window (5 % guard) at (16, 64, 128) rows and tt/ss/ff  |
-| cell read current tt (model) | 30.34 | uA | PG+PD in series, BL and WL at VDD; ss 25.0, ff 33.0 uA |
-| replica k of N, 16 rows | 16 |  | swing = VDD(1−Vm)/k + Icell·t_SAE/C_BL → tt/ss/ff 161.9/172.9/158.5 mV (replica bitline loaded like the bitline, incl. a dummy SA input) |
-| replica k of N, 64 rows | 18 |  | swing = VDD(1−Vm)/k + Icell·t_SAE/C_BL → tt/ss/ff 117.5/123.1/116.7 mV (replica bitline loaded like the bitline, incl. a dummy SA input) |
-| replica k of N, 128 rows | 12 |  | swing = VDD(1−Vm)/k + Icell·t_SAE/C_BL → tt/ss/ff 120.5/120.2/124.1 mV (replica bitline loaded like the bitline, incl. a dummy SA input) |
-| read access 64 rows, ss (estimate) | 0.953 | ns | WL driver 2·FO4 + replica fire 127 ps + SAE path + CLK-to-Q + output 2·FO4 |
+| trim ΔC per LSB on a drain node | 0.562 | fF | Vos = (Veff/2)·ΔC/CP |
+| bitline capacitance per cell | 0.632 | fF | half a shared 0.3 um PG drain (cj 1.35 fF/um²) + PG gate-drain overlap + 0.12 fF/um over one pitch (issue 5 replaces it by extraction) |
+| pass-gate length | 1.4 | um | shortest L for which Icell·t_SAE/C_BL + VDD(1−Vm)/k fits the window (5 % guard) at (16, 64, 128) rows and tt/ss/ff  |
+| cell read current tt (model) | 36.4 | uA | PG+PD in series, BL and WL at VDD; ss 30.0, ff 39.8 uA |
+| replica k of N, 16 rows | 16 |  | swing = VDD(1−Vm)/k + Icell·t_SAE/C_BL → tt/ss/ff 160.0/170.9/157.2 mV (replica bitline loaded like the bitline, incl. a dummy SA input) |
+| replica k of N, 64 rows | 18 |  | swing = VDD(1−Vm)/k + Icell·t_SAE/C_BL → tt/ss/ff 116.8/122.4/116.4 mV (replica bitline loaded like the bitline, incl. a dummy SA input) |
+| replica k of N, 128 rows | 12 |  | swing = VDD(1−Vm)/k + Icell·t_SAE/C_BL → tt/ss/ff 120.3/120.0/124.1 mV (replica bitline loaded like the bitline, incl. a dummy SA input) |
+| read access 64 rows, ss (estimate) | 1.01 | ns | WL driver 2·FO4 + replica fire 128 ps + SAE path + CLK-to-Q + output 2·FO4 |
 
 ## Sizes handed to the blocks
 
 ```
-sense amp  {'w_in': 2.54, 'l_in': 2.3, 'w_pre': 0.84, 'l_pre': 0.15, 'w_latch_p': 0.84, 'w_latch_n': 0.42, 'l_latch': 0.15, 'w_tail': 0.42, 'l_tail': 0.15, 'w_dis': 0.84, 'l_dis': 0.15, 'cp_fF': 9.55}
-CTAIL      {'w': 4.0, 'l': 3.14, 'c_fF': 27.31, 'ratio': 0.35}
-trim       {'bits': 4, 'sign': True, 'lsb_mV': 0.833, 'dc_lsb_fF': 0.127, 'range_mV': 12.5}
-bitcell    {'w_pd': 0.64, 'w_pg': 0.42, 'w_pu': 0.42, 'l': 0.15, 'l_pg': 1.7, 'c_bl_fF': 0.529, 'icell_uA': {'tt': 30.34, 'ss': 24.98, 'ff': 33.04}}
+sense amp  {'w_in': 4.775, 'l_in': 1.53, 'w_pre': 0.84, 'l_pre': 0.15, 'w_latch_p': 0.84, 'w_latch_n': 0.42, 'latch_in_model': 'sky130_fd_pr__pfet_01v8_lvt', 'w_latch_in': 2.0, 'l_latch_in': 1.0, 'cp_phys_fF': 34.7, 'l_latch': 0.15, 'w_tail': 0.42, 'l_tail': 0.15, 'w_dis': 0.84, 'l_dis': 0.15, 'cp_fF': 42.93}
+CTAIL      {'w': 4.0, 'l': 14.63, 'c_fF': 122.67, 'ratio': 0.35}
+trim       {'bits': 4, 'sign': True, 'lsb_mV': 0.833, 'dc_lsb_fF': 0.562, 'range_mV': 12.5}
+bitcell    {'w_pd': 0.64, 'w_pg': 0.42, 'w_pu': 0.42, 'l': 0.15, 'l_pu': 0.8, 'l_pg': 1.4, 'c_bl_fF': 0.632, 'icell_uA': {'tt': 36.4, 'ss': 30.0, 'ff': 39.81}}
 replica    k = {16: 16, 64: 18, 128: 12}
 ```
 
