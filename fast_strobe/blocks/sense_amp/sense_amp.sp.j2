@@ -41,14 +41,14 @@ XSBN2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_logic_n }} l={{ p.l_min }} m
 * layout dummies (drawn in fs_sense_amp's layout; every terminal on VSS / VDD): one finger above and below
 * each column of the input-pair quad, the ends of the precharge row, of the latch PMOS row and of the latch
 * NMOS row. Placed last so that the other devices keep their order.
-XDI1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ (p.w_in / p.nf_in) | round(3) }} l={{ p.l_in }} m=1 mult=1
-XDI2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ (p.w_in / p.nf_in) | round(3) }} l={{ p.l_in }} m=1 mult=1
-XDI3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ (p.w_in / p.nf_in) | round(3) }} l={{ p.l_in }} m=1 mult=1
-XDI4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ (p.w_in / p.nf_in) | round(3) }} l={{ p.l_in }} m=1 mult=1
+XDI1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_in_finger }} l={{ p.l_in }} m=1 mult=1
+XDI2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_in_finger }} l={{ p.l_in }} m=1 mult=1
+XDI3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_in_finger }} l={{ p.l_in }} m=1 mult=1
+XDI4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_in_finger }} l={{ p.l_in }} m=1 mult=1
 XDP1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_pre }} l={{ p.l_min }} m=1 mult=1
 XDP2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_pre }} l={{ p.l_min }} m=1 mult=1
-XDP3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_latch_p }} l={{ p.l_latch_in }} m=1 mult=1
-XDP4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_latch_p }} l={{ p.l_latch_in }} m=1 mult=1
+XDP3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_latch_in }} l={{ p.l_latch_in }} m=1 mult=1
+XDP4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_latch_in }} l={{ p.l_latch_in }} m=1 mult=1
 XDN1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_latch_n }} l={{ p.l_min }} m=1 mult=1
 XDN2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_latch_n }} l={{ p.l_min }} m=1 mult=1
 {% endif %}
