@@ -268,7 +268,8 @@ def design(targets: Targets | None = None) -> Design:
 
     def pair_for(aspect: float) -> tuple[float, float]:
         l = _bisect(lambda l: nmm.sigma_vth(aspect * l, l) - sigma_dev, 0.15, 20.0)
-        return snap(aspect * l), snap(l)
+        # W splits into 4 equal fingers (common centroid) on the 5 nm grid: a multiple of 0.02 um
+        return round(math.ceil(aspect * l / (4 * GRID) - 1e-9) * 4 * GRID, 3), snap(l)
 
     # --- speed sets W/L, noise sets CP; iterate (CP depends on Veff of the pair, the pair on CP) ---
     t_hot = max(c.temp for c in pdk.ACCEPTANCE) + 273.15

@@ -15,10 +15,10 @@ points simulated with ngspice). After this review the limits are fixed.
 | Trim step (largest LSB over the codes) | ≤ 1 mV | ≤ 1 mV | confirmed | 0.833 mV | Confirmed. With range ≥ 10 mV over 15 LSB the LSB must also stay ≥ 0.67 mV at every corner (design centre 0.83 mV). |
 | Residual offset after calibration, worst of 40 samples | ≤ 1 mV | ≤ 1 mV | confirmed | ≤ 0.52 mV | Confirmed. Quantisation leaves ≤ LSB/2 ≤ 0.5 mV; the rest covers DNL and the 0.1 mV SAR resolution. |
 | Input-referred noise (rms) | ≤ 0.6 mV rms (trnoise sized from .noise, checked against .noise on a static case) | ≤ 0.6 mV | confirmed | 0.48 mV | Confirmed. CP is sized for 0.48 mV (25 % margin) at 125 °C from the integration-noise law. |
-| CLK-to-Q delay at 20 mV input difference | ≤ 300 ps at ss | ≤ 300 ps | confirmed | 311.7 ps (ss) | Confirmed. Hand estimate at ss/−40 °C/1.62 V in reports/spec-review.md. |
+| CLK-to-Q delay at 20 mV input difference | ≤ 300 ps at ss | ≤ 300 ps | confirmed | 311.6 ps (ss) | Confirmed. Hand estimate at ss/−40 °C/1.62 V in reports/spec-review.md. |
 | Energy per comparison at 100 MHz (VDD supply, worst input difference) | ≤ 100 fJ | ≤ 100 fJ | confirmed | 149.99 fJ (tt) | Confirmed. Preamp 2·CP·VDD² − CP·VDD·(VD1+VD2) plus latch and SR latch, estimated in reports/spec-review.md; CLK driver energy is the clock tree's and is not counted. |
 | Kickback onto a 50 fF bitline: peak differential disturbance | ≤ 10 mV | ≤ 10 mV | confirmed | 11.36 mV | Confirmed, and defined: each input is a 50 fF capacitor to ground, precharged to the bitline common mode through the precharge device, which is then opened (the bitline floats during sensing, the worst source impedance; a cell's µA-level current is omitted). Inputs start 20 mV apart. Kickback is the peak of |Δ(VBL − VBLB)| over one comparison, relative to the value just before the CLK edge. The common-mode disturbance is reported as a figure too (not graded: both bitlines move together and the decision is already taken). |
-| Bitline swing at strobe (BL − BLB at the SAE 50 % crossing), 16/64/128 rows | 60–180 mV | 60–180 mV | confirmed | 16 rows 157.2–170.9 mV, 64 rows 116.4–122.4 mV, 128 rows 120.0–124.1 mV | Confirmed. Measured on the real bitline pair at the instant SAE crosses VDD/2; the replica k of N is chosen per height by the sizing code. |
+| Bitline swing at strobe (BL − BLB at the SAE 50 % crossing), 16/64/128 rows | 60–180 mV | 60–180 mV | confirmed | 16 rows 157.1–170.8 mV, 64 rows 116.3–122.4 mV, 128 rows 120.0–124.1 mV | Confirmed. Measured on the real bitline pair at the instant SAE crosses VDD/2; the replica k of N is chosen per height by the sizing code. |
 | Read access, 64 rows (CLK rising 50 % to data out 50 %) | ≤ 2 ns at ss | ≤ 2 ns | confirmed | 1.01 ns (ss) | Confirmed. Hand estimate at ss in reports/spec-review.md. |
 | Sense-amp width / (two bitcell pitches) | within two bitcell pitches | ≤ 1 | confirmed | budget 7.4 um = 2 × 3.7 um (estimated pitch) | Confirmed; checked as a ratio of the drawn sense-amp width to twice the drawn bitcell pitch (both from layout). |
 
@@ -45,7 +45,7 @@ between rows for this topology at the SRAM common mode, not a tuning problem:
 | vos_sigma | 5.522 | ≤ 3 mV | **no** | latch-input PMOS mismatch divided by the small preamp gain at the trip (|Vtp|/Veff) |
 | noise_irn | 0.48 | ≤ 0.6 mV | yes | CP from the integration-noise law with ΔVtrip = |Vtp| of the latch input |
 | energy_100mhz | 149.99 | ≤ 100 fJ | **no** | 2·CP·VDD² with the noise-sized CP |
-| clk_q_20mv | 311.7 | ≤ 300 ps | **no** | preamp + regeneration + the NOR SR latch's own delay at ss |
+| clk_q_20mv | 311.6 | ≤ 300 ps | **no** | preamp + regeneration + the NOR SR latch's own delay at ss |
 | kickback_diff | 11.36 | ≤ 10 mV | **no** | overlap capacitance of the input pair (the channel-charge kick at turn-on is extra) |
 | read_access_64 | 1.01 | ≤ 2 ns | yes | WL, replica, SAE path, CLK-to-Q, output |
 | trim_range | 12.5 | ≥ 10 mV | yes | 15 LSB of 4-bit magnitude + sign |
@@ -84,15 +84,15 @@ Why: with the bitlines at VDD − swing/2 the dynamic bias stops the drains at V
 | input pair gm/Id near extinction (model) | 15.71 | 1/V | Vgs = Vth + 0.1 V, where dynamic bias drives the pair |
 | input pair Veff = 2·Id/gm | 0.1273 | V |  |
 | CP from noise | 42.93 | fF | σn² = 2kTγ·Veff/(CP·ΔVtrip) (drain noise integrated over the signal); γ = 2.0 (the .noise of this pair in moderate inversion, issue 3), T = 398 K, σn = 0.48 mV (0.8·limit) |
-| input pair W/L from speed | 3.12 |  | ss start current I0 = 290.6 uA so that 1.5·CP·|Vtp,ss|/I0 = 120 ps ≤ 0.4·CLK-to-Q limit |
-| input pair W | 4.775 | um |  |
+| input pair W/L from speed | 3.115 |  | ss start current I0 = 290.9 uA so that 1.5·CP·|Vtp,ss|/I0 = 120 ps ≤ 0.4·CLK-to-Q limit |
+| input pair W | 4.78 | um |  |
 | input pair L | 1.53 | um | area from the per-device σ(Vth), with the kit's own geometry law |
-| σ(Vth) per input device (model law) | 1.313 | mV | A/√(WL)·fL·fW·fA |
+| σ(Vth) per input device (model law) | 1.312 | mV | A/√(WL)·fL·fW·fA |
 | preamp gain at the latch trip | 2.22 |  | ΔVD,diff/ΔVin ≈ |Vtp|/Veff (the offset Monte Carlo measured 4.8 for 0.84/0.15 standard PMOS inputs) |
 | latch input M6/M7 W × L | 2 | um² | needed for σ(Vth) ≤ 2.1 mV per device; drawn W = 2.0, L = 1.0 (sky130_fd_pr__pfet_01v8_lvt, capped at 2.0 × 1.0 um: σ(Vth) 7.7 mV) |
 | CP already on the drain node | 8.23 | fF | M6 gate (model) + M1 overlap + 1 fF junctions; physical part 34.70 fF |
 | nfet gate-drain overlap cgdo (kit) | 0.2449 | fF/um | bin 1 of nshort_model |
-| input gate capacitance on each bitline (model) | 42.67 | fF |  |
+| input gate capacitance on each bitline (model) | 42.71 | fF |  |
 | kickback (estimate) | 11.36 | mV | cgdo·W·ΔVD,diff/(50 fF + Cgg), ΔVD,diff = VDD/2 (loser stops near the latch trip, winner falls further) |
 | CTAIL target | 122.7 | fF | CP/CTAIL = 0.35 (reference) as the start |
 | CTAIL as cap_mim_m3_1 | 122.7 | fF | w = 4.0 um, l = 14.63 um; C = ca·(w+dw)(l+dw) with ca, dw from the kit; 2 um minimum (Magic's generator) |
@@ -102,22 +102,22 @@ Why: with the bitlines at VDD − swing/2 the dynamic bias stops the drains at V
 | energy per comparison (estimate, tt) | 150 | fJ |  |
 | FO4 delay tt / ss (model) | 62.5 | ps | ss: 87.8 ps |
 | NOR SR latch set delay, ss (simulated alone, ideal input edge) | 136.4 | ps | the floor the SR latch adds to any CLK-to-Q; a slow OUT edge adds more |
-| CLK-to-Q at 20 mV, ss (estimate) | 311.7 | ps | preamp 120 + regeneration τ·ln(VDD/2/ΔV0) 55 (τ = 16 ps, ΔV0 = 27 mV) + SR latch 136 |
+| CLK-to-Q at 20 mV, ss (estimate) | 311.6 | ps | preamp 120 + regeneration τ·ln(VDD/2/ΔV0) 55 (τ = 16 ps, ΔV0 = 27 mV) + SR latch 136 |
 | trim LSB window | 0.667 | mV | range/15 ≤ LSB ≤ step: 0.667 … 1.0 mV |
 | trim LSB (design centre) | 0.833 | mV | range at this LSB ±12.50 mV |
 | trim ΔC per LSB on a drain node | 0.562 | fF | Vos = (Veff/2)·ΔC/CP |
 | bitline capacitance per cell | 0.632 | fF | half a shared 0.3 um PG drain (cj 1.35 fF/um²) + PG gate-drain overlap + 0.12 fF/um over one pitch (issue 5 replaces it by extraction) |
 | pass-gate length | 1.4 | um | shortest L for which Icell·t_SAE/C_BL + VDD(1−Vm)/k fits the window (5 % guard) at (16, 64, 128) rows and tt/ss/ff  |
 | cell read current tt (model) | 36.4 | uA | PG+PD in series, BL and WL at VDD; ss 30.0, ff 39.8 uA |
-| replica k of N, 16 rows | 16 |  | swing = VDD(1−Vm)/k + Icell·t_SAE/C_BL → tt/ss/ff 160.0/170.9/157.2 mV (replica bitline loaded like the bitline, incl. a dummy SA input) |
-| replica k of N, 64 rows | 18 |  | swing = VDD(1−Vm)/k + Icell·t_SAE/C_BL → tt/ss/ff 116.8/122.4/116.4 mV (replica bitline loaded like the bitline, incl. a dummy SA input) |
+| replica k of N, 16 rows | 16 |  | swing = VDD(1−Vm)/k + Icell·t_SAE/C_BL → tt/ss/ff 160.0/170.8/157.1 mV (replica bitline loaded like the bitline, incl. a dummy SA input) |
+| replica k of N, 64 rows | 18 |  | swing = VDD(1−Vm)/k + Icell·t_SAE/C_BL → tt/ss/ff 116.8/122.4/116.3 mV (replica bitline loaded like the bitline, incl. a dummy SA input) |
 | replica k of N, 128 rows | 12 |  | swing = VDD(1−Vm)/k + Icell·t_SAE/C_BL → tt/ss/ff 120.3/120.0/124.1 mV (replica bitline loaded like the bitline, incl. a dummy SA input) |
 | read access 64 rows, ss (estimate) | 1.01 | ns | WL driver 2·FO4 + replica fire 128 ps + SAE path + CLK-to-Q + output 2·FO4 |
 
 ## Sizes handed to the blocks
 
 ```
-sense amp  {'w_in': 4.775, 'l_in': 1.53, 'w_pre': 0.84, 'l_pre': 0.15, 'w_latch_p': 0.84, 'w_latch_n': 0.42, 'latch_in_model': 'sky130_fd_pr__pfet_01v8_lvt', 'w_latch_in': 2.0, 'l_latch_in': 1.0, 'cp_phys_fF': 34.7, 'l_latch': 0.15, 'w_tail': 0.42, 'l_tail': 0.15, 'w_dis': 0.84, 'l_dis': 0.15, 'cp_fF': 42.93}
+sense amp  {'w_in': 4.78, 'l_in': 1.53, 'w_pre': 0.84, 'l_pre': 0.15, 'w_latch_p': 0.84, 'w_latch_n': 0.42, 'latch_in_model': 'sky130_fd_pr__pfet_01v8_lvt', 'w_latch_in': 2.0, 'l_latch_in': 1.0, 'cp_phys_fF': 34.7, 'l_latch': 0.15, 'w_tail': 0.42, 'l_tail': 0.15, 'w_dis': 0.84, 'l_dis': 0.15, 'cp_fF': 42.93}
 CTAIL      {'w': 4.0, 'l': 14.63, 'c_fF': 122.67, 'ratio': 0.35}
 trim       {'bits': 4, 'sign': True, 'lsb_mV': 0.833, 'dc_lsb_fF': 0.562, 'range_mV': 12.5}
 bitcell    {'w_pd': 0.64, 'w_pg': 0.42, 'w_pu': 0.42, 'l': 0.15, 'l_pu': 0.8, 'l_pg': 1.4, 'c_bl_fF': 0.632, 'icell_uA': {'tt': 36.4, 'ss': 30.0, 'ff': 39.81}}
