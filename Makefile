@@ -24,7 +24,8 @@ build: $(STAMP)
 	mkdir -p build
 	$(PY) -m fast_strobe pdk > build/corners.txt
 	$(PY) -m fast_strobe sizing > build/sizing.txt
-	@echo "built: build/pdk/*.spice build/sizing.json"
+	$(PY) -m fast_strobe netlist
+	@echo "built: build/pdk/*.spice build/sizing.json build/views/fs_sense_amp.spice"
 
 # CI: pytest (short forms), benches, spec check of the delivered blocks at tt/ss/ff, planted faults,
 # and the summary table (fast_strobe/regress.py).

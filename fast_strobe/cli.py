@@ -6,7 +6,7 @@ import sys
 
 def main(argv: list[str]) -> int:
     if not argv or argv[0] in ("-h", "--help"):
-        print("usage: python -m fast_strobe {spec,sizing,review,pdk,regress,offset,dynamics,noise} [args]\n"
+        print("usage: python -m fast_strobe {spec,sizing,review,pdk,netlist,regress,offset,dynamics,noise,sa-report} [args]\n"
               "  spec [FIGURES]   hold measured figures against spec/spec.toml\n"
               "  sizing           hand analysis: write build/sizing.json and print it\n"
               "  review           write reports/spec-review.md from the hand analysis\n"
@@ -14,7 +14,9 @@ def main(argv: list[str]) -> int:
               "  regress [--full] stages + planted faults, with the summary table (CI)\n"
               "  offset {mc,ramp,speed}        sense-amp offset benches (SRSAR in d_cosim, slow ramp)\n"
               "  dynamics {clkq,energy,kick,all} sense-amp CLK-to-Q, energy, kickback benches\n"
-              "  noise [--short] [--corners ...]  sense-amp input-referred noise (.noise-sized trrandom, CDF fit)")
+              "  noise [--short] [--corners ...]  sense-amp input-referred noise (.noise-sized trrandom, CDF fit)\n"
+              "  netlist                       build/views/fs_sense_amp.spice from the sizing\n"
+              "  sa-report [FIGURES]           reports/sense-amp.md: measured figures beside limits and the paper")
         return 0 if argv else 2
     cmd, rest = argv[0], argv[1:]
     if cmd == "spec":
@@ -29,6 +31,17 @@ def main(argv: list[str]) -> int:
     if cmd == "offset":
         from .blocks.sense_amp import offset
         return offset.main(rest)
+    if cmd == "netlist":
+        from . import pdk
+        from .blocks.sense_amp import netlist
+        out = pdk.BUILD / "views" / f"{netlist.NAME}.spice"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(netlist.subckt())
+        print(f"wrote {out}")
+        return 0
+    if cmd == "sa-report":
+        from .blocks.sense_amp import report
+        return report.main(rest)
     if cmd == "noise":
         from .blocks.sense_amp import noise
         return noise.main(rest)

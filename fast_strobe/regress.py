@@ -54,7 +54,13 @@ def _pytest(full: bool) -> list[Line]:
 def spec_lines(records: list[dict], corners=("tt", "ss", "ff"), delivered_only=True) -> list[Line]:
     s = specmod.load()
     out = []
-    for c in specmod.check(s, records, list(corners), None, delivered_only):
+    checks = specmod.check(s, records, list(corners), None, delivered_only)
+    pending = [c for c in checks if c.status == "PENDING"]
+    if pending:
+        ids = sorted({c.row.id for c in pending})
+        out.append(Line(f"{len(pending)} checks of undelivered blocks", ", ".join(ids), "see spec/spec.toml `delivered`",
+                        "PENDING"))
+    for c in (c for c in checks if c.status != "PENDING"):
         fig = "—" if c.worst is None else f"{c.worst:.4g} {c.row.unit} (n={c.samples})"
         out.append(Line(f"{c.row.id} [{c.corner}/{c.view}]", fig, f"{c.row.limit_text()} (brief {c.row.brief})",
                         c.status if c.status != "MISSING" else "FAIL"))
@@ -126,6 +132,7 @@ def main(argv: list[str]) -> int:
     print(f"figures: {figs.default_path()}")
     _load_plugins()
     chosen = [s for s in STAGES if not a.only or any(s.name.startswith(o) for o in a.only.split(","))]
+    chosen.sort(key=lambda s: s.name == "spec check")  # the spec check reads what the other stages measured
     t_all = time.perf_counter()
     for st in chosen:
         print(f"== stage: {st.name}", flush=True)

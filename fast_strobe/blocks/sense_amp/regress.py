@@ -26,10 +26,10 @@ def _status(rid: str, value: float | None) -> str:
     return "PASS" if ok else "FAIL"
 
 
-def _line(rid: str, corner: str, value: float | None, unit: str, note: str = "") -> regress.Line:
+def _line(rid: str, corner: str, value: float | None, unit: str, note: str = "", view: str = "schematic") -> regress.Line:
     row = specmod.load().row(rid)
     fig = "no decision" if value is None else f"{value:.4g} {unit}{note}"
-    return regress.Line(f"{rid} [{corner}/schematic]", fig, f"{row.limit_text()} (brief {row.brief})",
+    return regress.Line(f"{rid} [{corner}/{view}]", fig, f"{row.limit_text()} (brief {row.brief})",
                         _status(rid, value))
 
 
@@ -81,3 +81,73 @@ def narrow_input_fault(_scratch) -> tuple[bool, str]:
 regress.STAGES.append(regress.Stage("sense amp benches", benches))
 regress.register_fault(regress.Fault("input M1 narrowed 20 %", "vos_mean (systematic offset)", narrow_input_fault,
                                      brief=True))
+
+
+# ---------------------------------------------------------------- layout sign-off and its faults
+
+LAYOUT_CMD = "python -m fast_strobe regress --only 'sense amp layout'"
+
+
+def _signoff(faults=()):
+    """Sign-off of the default cell; a faulty variant stops before extraction (its check comes first)."""
+    from ... import pdk
+    from . import layout
+    name = "sense_amp_signoff" + ("_" + "_".join(faults) if faults else "")
+    return layout.signoff(out_dir=pdk.BUILD / name, faults=faults, extraction=not faults)
+
+
+def as_dut(spice_text: str) -> str:
+    """An extracted netlist as a bench `dut`: only its subcircuits (a trailing .end would end the deck)."""
+    return "\n".join(ln for ln in spice_text.splitlines() if not ln.strip().lower() == ".end")
+
+
+def layout_stage(full: bool) -> list[regress.Line]:
+    """Both DRC decks, LVS, layout checks, extraction; the width row; the dynamic figures re-run on the
+    extracted (R+C) netlist."""
+    from pathlib import Path
+
+    from . import clocked, delay, kickback, layout
+    s = _signoff()
+    out = [
+        regress.Line("DRC magic drc(full)", f"{s['drc_magic']} errors", "0", "PASS" if s["drc_magic"] == 0 else "FAIL"),
+        regress.Line("DRC KLayout sky130A_mr (feol, beol, offgrid)", f"{s['drc_klayout']} errors", "0",
+                     "PASS" if s["drc_klayout"] == 0 else "FAIL"),
+        regress.Line("LVS netgen", "match uniquely" if s["lvs_ok"] else "; ".join(s["lvs_reasons"])[:80],
+                     "unique match, 0 property errors",
+                     "PASS" if s["lvs_ok"] and s["lvs_property_errors"] == 0 else "FAIL"),
+        regress.Line("layout checks (guard ring, dummies, centroid)",
+                     ", ".join(f"{k}:{'ok' if v['ok'] else 'FAIL'}" for k, v in s["checks"].items()), "all ok",
+                     "PASS" if s["checks_ok"] else "FAIL"),
+    ]
+    rec = layout.record_width(Path(s["gds"]), LAYOUT_CMD)
+    out.append(_line("sa_width_ratio", "-", rec["value"], "", f" ({s['width_um']} um)", view="extracted"))
+    dut = as_dut(Path(s["rc_spice"]).read_text())
+    for c in (CORNERS if full else ("tt",)):
+        # the extracted netlist has no M4/M5 names to probe the precharge charge: delay only
+        d = clocked.sweep(c, (delay.ROW_DV,), dut, precharge=(), group="dynx")[0]
+        out.append(regress.Line(f"clk_q at 20 mV [{c}/extracted]", "no decision" if d.delay is None else f"{d.delay * 1e12:.4g} ps",
+                                "≤ 300 ps at ss (brief)", "OPEN"))
+        k = kickback.kickback(c, dut=dut, view="extracted", full=full, group="kickx")
+        out.append(_line("kickback_diff", c, max(x.diff for x in k) * 1e3, "mV", view="extracted"))
+    return out
+
+
+def _layout_fault(name: str, check: str, caught):
+    def run(_scratch):
+        s = _signoff((name,))
+        ok = caught(s)
+        fig = (f"DRC {s['drc_magic']}/{s['drc_klayout']}, LVS {'match' if s['lvs_ok'] else 'FAIL'}"
+               f" ({s['lvs_property_errors']} property), checks {'ok' if s['checks_ok'] else 'FAIL'}")
+        return ok, fig
+    return regress.Fault(name, check, run, brief=name in ("short_drains", "latch_spacing_cut", "no_guard_ring"))
+
+
+regress.STAGES.append(regress.Stage("sense amp layout", layout_stage))
+for _name, _check, _caught in (
+        ("short_drains", "LVS", lambda s: not s["lvs_ok"]),
+        ("latch_spacing_cut", "DRC (both decks)", lambda s: s["drc_magic"] > 0 and s["drc_klayout"] > 0),
+        ("no_guard_ring", "layout check", lambda s: not s["checks"]["guard_ring"]["ok"]),
+        ("missize", "LVS property error", lambda s: s["lvs_property_errors"] > 0),
+        ("open_net", "LVS", lambda s: not s["lvs_ok"]),
+        ("spacing_cut_elsewhere", "DRC (both decks)", lambda s: s["drc_magic"] > 0 and s["drc_klayout"] > 0)):
+    regress.register_fault(_layout_fault(_name, _check, _caught))

@@ -47,8 +47,8 @@ XDI3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_in_finger }} l={{ p.l_in }
 XDI4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_in_finger }} l={{ p.l_in }} m=1 mult=1
 XDP1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_pre }} l={{ p.l_min }} m=1 mult=1
 XDP2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_pre }} l={{ p.l_min }} m=1 mult=1
-XDP3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_latch_in }} l={{ p.l_latch_in }} m=1 mult=1
-XDP4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.w_latch_in }} l={{ p.l_latch_in }} m=1 mult=1
+XDP3 VDD VDD VDD VDD {{ p.latch_in_model }} w={{ p.w_latch_in }} l={{ p.l_latch_in }} m=1 mult=1
+XDP4 VDD VDD VDD VDD {{ p.latch_in_model }} w={{ p.w_latch_in }} l={{ p.l_latch_in }} m=1 mult=1
 XDN1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_latch_n }} l={{ p.l_min }} m=1 mult=1
 XDN2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.w_latch_n }} l={{ p.l_min }} m=1 mult=1
 {% endif %}

@@ -33,10 +33,20 @@ analysis), `make spec` (strict spec check of `reports/figures.json`).
 
 ## Status
 
-Milestone 1 (foundation) is in: harness, corners, specification, hand analysis and spec review.
-The sense amp, its layout, the bitcell/replica column, the trims and the compiler arrive with their
-issues; until then `make` builds only the model files and `build/sizing.json`, and the CI spec check
-marks their rows PENDING with the issue that delivers them (`delivered` in `spec/spec.toml`).
+| issue | state |
+|---|---|
+| foundation (harness, corners, spec, hand analysis, spec review) | done: `make test` covers it |
+| sense amp schematic and benches | benches done (SRSAR offset in d_cosim, ramp, MC, CLK-to-Q, energy, kickback, noise); the design does **not** meet the table: see `reports/spec-review.md` (Feasibility) and `reports/sense-amp.md` |
+| sense-amp layout | flow done (Magic/KLayout DRC, netgen LVS, C and R+C extraction, layout checks, faults); being adapted to the current sizing |
+| bitcell / replica | bitcell schematic and margin benches; timing controller and trim register RTL with Icarus tests |
+| trims, compiler | not started |
+
+CI grades the spec rows of the blocks listed as `delivered` in `spec/spec.toml`; the sense amp is not
+listed because its rows fail. Its benches still run in CI and their figures are printed in the summary
+table as OPEN (shown, not gating), so the state is visible on every run.
+
+Devices: sky130_fd_pr 1.8 V devices only: nfet_01v8, pfet_01v8, pfet_01v8_lvt (the latch inputs, chosen
+by the hand analysis because a standard-Vt PMOS cannot be turned on by the drain nodes at ss), cap_mim_m3_1.
 
 ## Corners
 
