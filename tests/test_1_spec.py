@@ -1,5 +1,6 @@
 """Level 1: the specification table and its checker."""
 import json
+import re
 import subprocess
 import sys
 
@@ -85,7 +86,7 @@ def test_cli_exit_codes(tmp_path):
     good = tmp_path / "good.json"
     good.write_text(json.dumps({"figures": _passing(s)}))
     sp = tmp_path / "spec.toml"
-    sp.write_text(spec.SPEC.read_text().replace("delivered = []", f"delivered = {json.dumps(s.delivered)}"))
+    sp.write_text(re.sub(r"^delivered = .*$", f"delivered = {json.dumps(s.delivered)}", spec.SPEC.read_text(), flags=re.M))
     run = lambda f: subprocess.run([sys.executable, "-m", "fast_strobe", "spec", str(f), "--spec", str(sp)],  # noqa: E731
                                    capture_output=True, text=True, cwd=pdk.REPO)
     r = run(good)
