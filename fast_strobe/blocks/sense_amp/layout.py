@@ -1177,13 +1177,15 @@ def signoff(p: SenseAmpParams | None = None, out_dir: Path | str | None = None, 
 
 
 def record_width(gds: Path, command: str) -> dict:
-    """Record sa_width_ratio: drawn width over two estimated bitcell pitches (sizing)."""
+    """Record sa_width_ratio: drawn width over two drawn bitcell pitches (bitcell_pitch_x, measured on the
+    bitcell's tiling array earlier in the same run); the sizing estimate only if no bitcell was drawn."""
     from ... import figures, sizing
     from ...layout import checks
     w = checks.width(gds, CELL)
-    budget = sizing.cached().sa_width_um
-    return figures.record("sa_width_ratio", "sense_amp_layout", "-", "extracted", w / budget, "", 1, command,
-                          width_um=w, budget_um=budget, pitch_estimate_um=sizing.cached().pitch_um)
+    drawn = [r for r in figures.load() if r["figure"] == "bitcell_pitch_x"]
+    pitch, source = (drawn[0]["value"], "drawn bitcell") if drawn else (sizing.cached().pitch_um, "sizing estimate")
+    return figures.record("sa_width_ratio", "sense_amp_layout", "-", "extracted", w / (2 * pitch), "", 1, command,
+                          width_um=w, pitch_um=pitch, pitch_source=source)
 
 
 def main(argv: list[str] | None = None) -> int:
