@@ -25,7 +25,9 @@ build: $(STAMP)
 	$(PY) -m fast_strobe pdk > build/corners.txt
 	$(PY) -m fast_strobe sizing > build/sizing.txt
 	$(PY) -m fast_strobe netlist
-	@echo "built: build/pdk/*.spice build/sizing.json build/views/fs_sense_amp.spice"
+	$(PY) -m fast_strobe.blocks.sense_amp.layout --out build/sense_amp --no-sim > build/sense_amp.txt
+	$(PY) -m fast_strobe.blocks.bitcell.layout --out build/bitcell_layout > build/bitcell_layout.txt
+	@echo "built: build/pdk/*.spice build/sizing.json build/views/fs_sense_amp.spice build/sense_amp/*.gds build/bitcell_layout/"
 
 # CI: pytest (short forms), benches, spec check of the delivered blocks at tt/ss/ff, planted faults,
 # and the summary table (fast_strobe/regress.py).
