@@ -60,7 +60,8 @@ def consistency(s: specmod.Spec, d: sizing.Design) -> list[tuple[str, bool, str]
                 f"development and output (estimate {d.estimates['access_ss_ns']} ns in all)."))
     e_max = r("energy_100mhz").max
     out.append(("Does the noise-sized CP fit the energy limit?", d.estimates["energy_fJ"] <= e_max,
-                f"CP = {d.sa['cp_fF']} fF: preamp + latch ≈ {d.estimates['energy_fJ']} fJ ≤ {e_max:g} fJ. The limit "
+                f"CP = {d.sa['cp_fF']} fF: preamp + latch ≈ {d.estimates['energy_fJ']} fJ "
+                f"{'≤' if d.estimates['energy_fJ'] <= e_max else '>'} {e_max:g} fJ. The limit "
                 f"bounds CP below ≈ {e_max * 1e-15 / (2 * d.vdd ** 2) * 1e15:.0f} fF (full discharge of both drains), "
                 f"so the noise limit (σn ∝ 1/√CP) cannot be tightened much past ≈ "
                 f"{d.estimates['noise_mV'] * math.sqrt(d.sa['cp_fF'] / (e_max / (2 * d.vdd ** 2))):.2f} mV."))

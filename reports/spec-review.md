@@ -9,7 +9,7 @@ points simulated with ngspice). After this review the limits are fixed.
 | Row | Brief | In force | Status | Hand estimate | Reason |
 |---|---|---|---|---|---|
 | Supply range over which every row holds | 1.8 V ±10 % | 1.62–1.98 V | confirmed | acceptance corners 1.62 / 1.8 / 1.98 V | Confirmed. Checked as coverage: every other row must be measured at the 1.62 V (ss) and 1.98 V (ff) acceptance corners. |
-| σ(Vos), untrimmed | ≤ 5 mV | ≤ 3 mV | revised | 5.522 mV | Revised 5 → 3 mV (tighter). The brief also asks a residual ≤ 1 mV on every one of 40 samples with a 4-bit trim whose step is ≤ 1 mV: the trim can then span at most ±15 LSB ≤ ±15 mV. To hold the residual on every sample the range must reach |mean| + 3σ (P(one of 40 samples beyond 3σ) ≈ 10 %). At σ = 5 mV that is ≥ 16 mV, beyond any 4-bit trim at ≤ 1 mV step. With σ ≤ 3 mV and |mean| ≤ 1 mV it is 10 mV, which a 4-bit magnitude + sign trim reaches with an LSB between 0.67 and 1 mV. The hand analysis sizes the input pair for σ ≈ 2.5 mV (reports/spec-review.md). |
+| σ(Vos), untrimmed | ≤ 5 mV | ≤ 3 mV | revised | 5.522 mV | Revised 5 → 3 mV (tighter). The brief also asks a residual ≤ 1 mV on every one of 40 samples with a 4-bit trim whose step is ≤ 1 mV: the trim can then span at most ±15 LSB ≤ ±15 mV. To hold the residual on every sample the range must reach |mean| + 3σ (P(one of 40 samples beyond 3σ) ≈ 10 %). At σ = 5 mV that is ≥ 16 mV, beyond any 4-bit trim at ≤ 1 mV step. With σ ≤ 3 mV and |mean| ≤ 1 mV it is 10 mV, which a 4-bit magnitude + sign trim reaches with an LSB between 0.67 and 1 mV. The hand analysis budgets 0.8 of the limit; its Feasibility section (reports/spec-review.md) shows what the latch inputs do to that at the bitline common mode. |
 | Systematic offset |mean(Vos)|, untrimmed (row added) | (not in the brief) | ≤ 1 mV | added | 0 (symmetric; layout issue checks the centroid) | Added: the trim-range budget |mean| + 3σ assumes it; a layout asymmetry shows up here before it eats the trim range. |
 | Trim range (smaller of the two directions) | ≥ ±8 mV | ≥ 10 mV | revised | ±12.5 mV | Revised ±8 → ±10 mV (tighter). ±8 mV covers only 1.6σ at the brief's σ = 5 mV (≈ 4 of 40 samples outside) and 2.7σ at the revised 3 mV. |mean| + 3σ = 1 + 3·3 = 10 mV. A plain 4-bit code cannot give ≥ ±8 mV at ≤ 1 mV step (16 levels span at most 15 mV in all, ±7.5 mV); the trim is therefore 4-bit magnitude + sign: a binary-weighted 4-bit bank on each drain node, the sign bit choosing the node (±15 LSB, a 5-bit trim register). |
 | Trim step (largest LSB over the codes) | ≤ 1 mV | ≤ 1 mV | confirmed | 0.833 mV | Confirmed. With range ≥ 10 mV over 15 LSB the LSB must also stay ≥ 0.67 mV at every corner (design centre 0.83 mV). |
@@ -33,7 +33,7 @@ points simulated with ngspice). After this review the limits are fixed.
 | Can the residual limit hold on every sample? | yes | quantisation ≤ LSB/2 = 0.5 mV + SAR resolution 0.1 mV = 0.6 mV ≤ 1 mV, leaving 0.4 mV for DNL and noise in the calibration sweep. |
 | Is the minimum swing at strobe enough for the trimmed sense amp? | yes | residual 1 + 6σ noise 3.6 + kickback 10 = 14.6 mV ≤ 60 mV (untrimmed, |mean|+3σ = 10 mV would also fit). |
 | Is the read-access limit consistent with the CLK-to-Q limit? | yes | CLK-to-Q ≤ 300 ps is under a third of 2000 ps; the rest is WL rise, bitline development and output (estimate 1.01 ns in all). |
-| Does the noise-sized CP fit the energy limit? | no | CP = 42.93 fF: preamp + latch ≈ 149.99 fJ ≤ 100 fJ. The limit bounds CP below ≈ 15 fF (full discharge of both drains), so the noise limit (σn ∝ 1/√CP) cannot be tightened much past ≈ 0.80 mV. |
+| Does the noise-sized CP fit the energy limit? | no | CP = 42.93 fF: preamp + latch ≈ 149.99 fJ > 100 fJ. The limit bounds CP below ≈ 15 fF (full discharge of both drains), so the noise limit (σn ∝ 1/√CP) cannot be tightened much past ≈ 0.80 mV. |
 
 ## Feasibility of the table for the mandated topology (hand analysis)
 
