@@ -6,7 +6,7 @@ import sys
 
 def main(argv: list[str]) -> int:
     if not argv or argv[0] in ("-h", "--help"):
-        print("usage: python -m fast_strobe {spec,sizing,review,pdk,netlist,regress,offset,dynamics,noise,sa-report} [args]\n"
+        print("usage: python -m fast_strobe {spec,sizing,review,pdk,netlist,regress,offset,dynamics,noise,replica,sa-report} [args]\n"
               "  spec [FIGURES]   hold measured figures against spec/spec.toml\n"
               "  sizing           hand analysis: write build/sizing.json and print it\n"
               "  review           write reports/spec-review.md from the hand analysis\n"
@@ -16,6 +16,7 @@ def main(argv: list[str]) -> int:
               "  dynamics {clkq,energy,kick,all} sense-amp CLK-to-Q, energy, kickback benches\n"
               "  noise [--short] [--corners ...]  sense-amp input-referred noise (.noise-sized trrandom, CDF fit)\n"
               "  netlist                       build/views/fs_sense_amp.spice from the sizing\n"
+              "  replica [--corners --rows --full --k-scale]  column + replica read benches (controller in d_cosim)\n"
               "  sa-report [FIGURES]           reports/sense-amp.md: measured figures beside limits and the paper")
         return 0 if argv else 2
     cmd, rest = argv[0], argv[1:]
@@ -39,6 +40,9 @@ def main(argv: list[str]) -> int:
         out.write_text(netlist.subckt())
         print(f"wrote {out}")
         return 0
+    if cmd == "replica":
+        from .blocks.replica import bench
+        return bench.main(rest)
     if cmd == "sa-report":
         from .blocks.sense_amp import report
         return report.main(rest)

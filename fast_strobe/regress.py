@@ -92,7 +92,8 @@ def register_fault(f: Fault) -> None:
 def _load_plugins() -> None:
     """Blocks add their stages and faults here (import side effect keeps this file block-agnostic)."""
     import importlib
-    for mod in ("fast_strobe.blocks.bitcell.regress", "fast_strobe.blocks.sense_amp.regress"):
+    for mod in ("fast_strobe.blocks.bitcell.regress", "fast_strobe.blocks.sense_amp.regress",
+                "fast_strobe.blocks.replica.regress"):
         try:
             importlib.import_module(mod)
         except ModuleNotFoundError as e:

@@ -1,0 +1,38 @@
+* fast-strobe read path, {{ rows }} rows, {{ corner }}: column + replica + timing controller (rtl/timing_ctrl.v,
+* Verilator through XSPICE d_cosim) in one transient. {{ what }}
+{{ header }}
+{{ subckts }}
+VDD vdd 0 {{ vdd }}
+VSS vss 0 0
+* --- ideal bench drive: clock, read request, reset, row selects, write driver off
+VCLK clk 0 PWL({% for t, v in clk_pwl %} {{ t }} {{ v }}{% endfor %})
+VRST rst_n 0 PWL(0 0 {{ t_rst }} 0 {{ t_rst + t_edge }} {{ vdd }})
+VRD rd 0 {{ vdd }}
+VWE we 0 0
+VWD wd 0 0
+{% for i in range(rows) %}
+VSEL{{ i }} sel{{ i }} 0 {{ sel_src[i] }}
+{% endfor %}
+* --- wiring capacitance estimate (bench-level until extraction): {{ c_wire_fF }} fF on each of BL, BLB, RBL
+CWBL bl 0 {{ c_wire_fF }}f
+CWBLB blb 0 {{ c_wire_fF }}f
+CWRBL rbl 0 {{ c_wire_fF }}f
+* --- the read path
+XCOL vdd vss pre_n wl_en we wd sae bl blb q qb wle {% for i in range(rows) %}sel{{ i }} {% endfor %}{{ column }}
+XREP vdd vss rbl_pre_n wle sae rbl {{ replica }}
+* --- timing controller in the loop: CLK, RST_N, RD and the analog SAE in; PRE_N, RBL_PRE_N, WL_EN out
+aadc [{{ adc_in | join(" ") }}] [{{ adc_out | join(" ") }}] ctrl_adc
+.model ctrl_adc adc_bridge(in_low={{ 0.5 * vdd }} in_high={{ 0.5 * vdd }} rise_delay={{ t_adc }} fall_delay={{ t_adc }})
+actrl [{{ cosim_in | join(" ") }}] [{{ cosim_out | join(" ") }}] ctrl
+.model ctrl d_cosim simulation="{{ so }}" delay={{ t_ctrl }}
+adac [{{ cosim_out | join(" ") }}] [{{ dac_out | join(" ") }}] ctrl_dac
+.model ctrl_dac dac_bridge(out_low=0 out_high={{ vdd }} out_undef=0 t_rise={{ t_dac }} t_fall={{ t_dac }})
+* --- initial state: the cells as listed, the sense amp's SR latch holding 1
+.ic {% for node, v in ics %}v({{ node }})={{ v }} {% endfor %}
+
+.control
+save {{ saves | join(" ") }}
+tran {{ t_step }} {{ t_stop }} 0 {{ t_step }}
+write {{ raw }}
+.endc
+.end

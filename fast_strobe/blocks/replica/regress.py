@@ -1,0 +1,62 @@
+"""The read path's part of the regression: swing at strobe and read access (replica + column + the
+timing controller in d_cosim), and the planted fault 'replica pull-down halved'. Registers on import
+(fast_strobe.regress._load_plugins must list this module)."""
+from __future__ import annotations
+
+from concurrent.futures import ThreadPoolExecutor
+
+from ... import regress, sim
+from ... import spec as specmod
+from . import bench
+
+CORNERS = ("tt", "ss", "ff")
+SHORT = [(c, 16) for c in CORNERS] + [("ss", 64)]        # 64/ss: the read-access row
+FULL = [(c, n) for c in CORNERS for n in (16, 64, 128)]
+
+
+def _status(rid: str, value: float | None) -> str:
+    s = specmod.load()
+    row = s.row(rid)
+    ok = value is not None and row.margin(value) >= 0
+    if row.block not in s.delivered:
+        return "OPEN" + ("" if ok else " (fails)")
+    return "PASS" if ok else "FAIL"
+
+
+def _line(rid: str, corner: str, value: float | None, unit: str, note: str = "") -> regress.Line:
+    row = specmod.load().row(rid)
+    fig = ("no decision" + note) if value is None else f"{value:.4g} {unit}{note}"
+    return regress.Line(f"{rid} [{corner}/schematic]", fig, f"{row.limit_text()} (brief {row.brief})",
+                        _status(rid, value))
+
+
+def stage(full: bool) -> list[regress.Line]:
+    jobs = FULL if full else SHORT
+    with ThreadPoolExecutor(max_workers=sim.jobs()) as ex:
+        futs = {(c, n): ex.submit(bench.simulate, c, n, 1.0, full and (c, n) == ("ss", 64)) for c, n in jobs}
+        for f in futs.values():
+            f.result()          # a simulation failure ends the stage (reported as a crashed stage)
+    out = []
+    for c, n in jobs:
+        out.append(_line("swing_strobe", c, bench.swing(c, n, full=full and (c, n) == ("ss", 64)), "mV",
+                         f" ({n} rows)"))
+    try:
+        out.append(_line("read_access_64", "ss", bench.read_access("ss", 64, full=full), "ns"))
+    except bench.NoDecision:
+        out.append(_line("read_access_64", "ss", None, "ns", " (the sense amp did not decide)"))
+    return out
+
+
+def _fault_half_k(_scratch) -> tuple[bool, str]:
+    """Caught when the halved replica breaks the swing window where the sized one (same bench) holds it."""
+    row = specmod.load().row("swing_strobe")
+    nom = bench.simulate("tt", 16, 1.0, False, "replica_fault_nominal")
+    r = bench.simulate("tt", 16, 0.5, False, "replica_fault_half_k")
+    mv_nom = abs(nom.accesses[nom.measured].swing) * 1e3
+    mv = abs(r.accesses[r.measured].swing) * 1e3
+    return row.margin(mv_nom) >= 0 > row.margin(mv), (f"swing_strobe tt/16 rows {mv:.1f} mV (k {r.k} of {r.k_design}); "
+                                                      f"sized {mv_nom:.1f} mV")
+
+
+regress.STAGES.append(regress.Stage("replica benches", stage))
+regress.register_fault(regress.Fault("replica pull-down halved (k_scale 0.5)", "swing_strobe window", _fault_half_k))

@@ -1,0 +1,98 @@
+"""Level 5: the read path at schematic level: bitline column, replica column, timing controller
+(rtl/timing_ctrl.v through d_cosim) in the loop. Short forms: tt, 16 rows."""
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import pytest
+
+from fast_strobe import sizing
+from fast_strobe import spec as specmod
+from fast_strobe.blocks.replica import bench, netlist
+from fast_strobe.blocks.replica.params import default, k_sized
+from fast_strobe.blocks.sense_amp.clocked import crossing
+
+ROWS = 16
+
+
+@pytest.fixture(scope="module")
+def runs():
+    """The sized replica and the planted fault 'replica pull-down halved', simulated side by side."""
+    with ThreadPoolExecutor(2) as ex:
+        nom = ex.submit(bench.simulate, "tt", ROWS, 1.0, False, "replica_test_tt16")
+        half = ex.submit(bench.simulate, "tt", ROWS, 0.5, False, "replica_test_tt16_half")
+        return nom.result(), half.result()
+
+
+def test_k_comes_from_the_sizing_and_the_fault_halves_it():
+    k = sizing.cached().replica["k"]
+    for n in (16, 64, 128):
+        assert default(n).k == default(n).k_design == k[n]
+        assert default(n, k_scale=0.5).k == k[n] // 2 and default(n, k_scale=0.5).k_design == k[n]
+    lo, hi = sorted((k[16], k[64]))
+    assert lo <= k_sized(40) <= hi  # interpolated between the sized heights
+
+
+def test_netlists_use_kit_devices_only_and_wire_k_pull_downs():
+    p = default(ROWS, k_scale=0.5)
+    text = netlist.column(p) + netlist.replica(p)
+    body = [ln for ln in text.splitlines() if ln and ln[0] not in "*+." and not ln.startswith(".")]
+    for ln in body:
+        name, *_ = ln.split()
+        assert name[0] == "X", f"non-subckt element in a block: {ln}"   # no ideal R/C/V/B/E/G
+        model = [tok for tok in ln.split() if "=" not in tok][-1]
+        assert model in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt",
+                         netlist.CELL, netlist.REPLICA_CELL, "fs_sense_amp"), ln
+    cells = re.findall(r"^XRC\d+ (\S+) \S+ (\S+) \S+ \S+ (\S+) (\S+) " + netlist.REPLICA_CELL, text, re.M)
+    assert len(cells) == ROWS and all(bl == "RBL" for bl, *_ in cells)
+    active = [c for c in cells if c[1] == "RWL"]
+    assert len(active) == p.k == p.k_design // 2
+    assert all((gl, gr) == ("VDD", "VSS") for _, _, gl, gr in active)           # Q forced to 0
+    assert all((wl, gl) == ("VSS", "VSS") for _, wl, gl, _ in cells if wl != "RWL")  # off, Q = 1
+
+
+def test_replica_bitline_is_loaded_like_the_bitline():
+    c = bench.c_bitline("tt", ROWS)
+    assert c["rbl"] == pytest.approx(c["bl"], rel=0.15)
+    assert c["bl"] > ROWS * 0.15e-15  # the cells' junctions and overlaps are there
+
+
+def test_swing_at_strobe_within_the_window(runs):
+    nom, _ = runs
+    a = nom.accesses[nom.measured]
+    row = specmod.load().row("swing_strobe")
+    assert a.q_expect == 0 and a.swing < 0      # the far cell's 0 pulls BL below BLB
+    assert row.margin(abs(a.swing) * 1e3) >= 0, f"|BL − BLB| at SAE {abs(a.swing) * 1e3:.1f} mV"
+    assert a.t_rwl == pytest.approx(a.t_wl, abs=30e-12)  # replica wordline tracks the real one
+    assert not nom.cell_flipped
+
+
+def test_halved_replica_pull_down_fires_sae_later_and_is_rejected(runs):
+    nom, half = runs
+    a, b = nom.accesses[nom.measured], half.accesses[half.measured]
+    assert b.t_sae - b.t_rwl > a.t_sae - a.t_rwl + 20e-12     # RBL takes longer to reach the trip point
+    assert abs(b.swing) > abs(a.swing) + 25e-3                # the bitline keeps developing meanwhile
+    # measured 187.5 mV at tt/16 rows (limit 180): the spec check rejects the faulty replica
+    assert specmod.load().row("swing_strobe").margin(abs(b.swing) * 1e3) < 0
+
+
+def test_controller_closes_the_wordline_after_sae(runs):
+    nom, _ = runs
+    a = nom.accesses[nom.measured]
+    w, t = nom.waves, nom.waves["time"]
+    vdd = float(w["v(clk)"].max())
+    assert a.t_wl_en is not None and a.t_sae is not None and a.t_wl_off is not None
+    assert a.t_wl < a.t_sae < a.t_wl_off < a.t_sae + 1e-9     # the wordline stays open until SAE, then closes
+    t_wl_down = crossing(t, w[f"v(xcol.wl{ROWS - 1})"], vdd / 2, a.t_sae, t[-1], rising=False)
+    assert t_wl_down is not None and t_wl_down > a.t_wl_off  # the drawn row driver follows WL_EN
+    # CLK is still high and the precharge still off: the wordline closes because of SAE, not CLK
+    assert np.interp(t_wl_down, t, w["v(clk)"]) > 0.9 * vdd
+    assert np.interp(t_wl_down, t, w["v(pre_n)"]) > 0.9 * vdd
+
+
+def test_sense_amp_reads_the_zero_at_tt(runs):
+    nom, _ = runs
+    a = nom.accesses[nom.measured]
+    assert a.t_q is not None and a.t_q > a.t_sae               # Q falls, after the strobe
+    warm = nom.accesses[0]
+    assert warm.q_expect == 1 and warm.swing > 0              # the warm-up read of row 0's 1

@@ -38,7 +38,7 @@ analysis), `make spec` (strict spec check of `reports/figures.json`).
 | foundation (harness, corners, spec, hand analysis, spec review) | done: `make test` covers it |
 | sense amp schematic and benches | benches done (SRSAR offset in d_cosim, ramp, MC, CLK-to-Q, energy, kickback, noise); the design does **not** meet the table: see `reports/spec-review.md` (Feasibility) and `reports/sense-amp.md` |
 | sense-amp layout | flow done (Magic/KLayout DRC, netgen LVS, C and R+C extraction, layout checks, faults); being adapted to the current sizing |
-| bitcell / replica | bitcell schematic and margin benches; timing controller and trim register RTL with Icarus tests |
+| bitcell / replica | bitcell schematic, margins and layout (DRC/LVS clean leaf, array, 16-cell column); column + replica read benches with the timing controller in d_cosim: swing in the window at 16/64/128 rows at tt/ss/ff; read access at 64 rows, ss 2.99 ns fails (the sense amp takes 1.82 ns of it); trim register RTL with Icarus tests |
 | trims, compiler | not started |
 
 CI grades the spec rows of the blocks listed as `delivered` in `spec/spec.toml`; the sense amp is not
