@@ -49,6 +49,15 @@ def models(process: str, mismatch: bool = False) -> str:
     return f'.include "{pdk.model_lib(process, mismatch)}"'
 
 
+def header(corner: str, mismatch: bool = False, seed: int | None = None) -> str:
+    """Deck header for a corner: its model include, .temp, and the Monte Carlo seed if any."""
+    c = pdk.corner(corner)
+    lines = [models(c.process, mismatch), f".temp {c.temp:g}"]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    return "\n".join(lines)
+
+
 def mc_seed(base: int, sample: int) -> int:
     """Seed of Monte Carlo sample `sample` of run `base`: distinct for every (base, sample) pair."""
     return (int(base) * 1_000_003 + int(sample)) % 2_147_483_647 + 1

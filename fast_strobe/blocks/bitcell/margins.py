@@ -39,12 +39,7 @@ SIG_V = 1e-4       # V: curve distances below this count as touching
 WL_MAX_X = 2.0      # WL ramp end, in VDD
 
 
-def header(corner: str, mismatch: bool = False, seed: int | None = None) -> str:
-    c = pdk.corner(corner)
-    lines = [sim.models(c.process, mismatch), f".temp {c.temp:g}"]
-    if seed is not None:
-        lines.append(f".option seed={int(seed)}")
-    return "\n".join(lines)
+header = sim.header  # one deck header for every bench
 
 
 def snm_deck(corner: str, p: BitcellParams | None = None, mismatch: bool = False, seed: int | None = None) -> str:

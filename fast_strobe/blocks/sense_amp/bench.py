@@ -25,12 +25,7 @@ def vcm(corner: str) -> float:
     return round(pdk.corner(corner).vdd - swing_mid() / 2, 6)
 
 
-def header(corner: str, mismatch: bool = False, seed: int | None = None) -> str:
-    c = pdk.corner(corner)
-    lines = [sim.models(c.process, mismatch), f".temp {c.temp:g}"]
-    if seed is not None:
-        lines.append(f".option seed={int(seed)}")
-    return "\n".join(lines)
+header = sim.header  # one deck header for every bench
 
 
 def dut(p: SenseAmpParams | None = None) -> str:
