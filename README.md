@@ -62,7 +62,7 @@ Sign-off adds every process (tt ss ff sf fs) at 27 °C/1.8 V, −40 °C/1.62 V, 
 ## CI time budget (2 cores, `taskset -c 0,1`)
 
 Measured on a clean clone (`git clone … && taskset -c 0,1 bash -c 'make && CI=true bash .ci/run'`):
-5 min 16 s in all, `make test` 277 s. The regression prints the same table at the end of every run.
+`make test` 666 s (last run, with the replica stage; 277 s before it). The regression prints the same table at the end of every run.
 
 | stage | budget | measured |
 |---|---|---|
@@ -70,7 +70,8 @@ Measured on a clean clone (`git clone … && taskset -c 0,1 bash -c 'make && CI=
 | unit tests (pytest, short forms, incl. layout faults and the teeth tests) | 15 min | 137 s |
 | sense-amp benches (6-sample MC, CLK-to-Q, energy, kickback, noise at tt/ss/ff) | 15 min | 81 s |
 | sense-amp layout (both DRC decks, LVS, checks, extraction, extracted re-check) | 5 min | 31 s |
-| planted faults (7) | 5 min | 28 s |
+| replica benches (16 rows at tt/ss/ff, 64 rows at ss) | 10 min | 71–95 s |
+| planted faults (12) | 5 min | ~65 s |
 | spec check | 1 min | < 1 s |
 
 `make signoff` (40-sample MC, full sweeps, full noise) took 250 s for the sense-amp benches on 5 cores.
