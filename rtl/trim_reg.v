@@ -2,6 +2,9 @@
 // Loaded serially (SDI on SCLK rising, MSB first: sign, mag[3:0], rep[2:0]) while LOAD=1; outputs update
 // only when LOAD falls, so the trim never glitches through intermediate codes during a shift.
 // Reset gives the neutral offset code (sign 0, magnitude 0) and the middle replica code 3'b100.
+// The offset trim bank (fs_trim_bank) takes active-low enables per drain node: sign 0 puts the
+// magnitude on Di+ (en_p_n), sign 1 on Di- (en_n_n); the other side's bank stays off. Decoding
+// here, in the register's logic, keeps the analog bank to one PMOS varactor per unit.
 module trim_reg (
     input  wire       sclk,
     input  wire       rst_n,
@@ -10,8 +13,12 @@ module trim_reg (
     output reg        os_sign,
     output reg  [3:0] os_mag,
     output reg  [2:0] rep,
-    output wire       sdo
+    output wire       sdo,
+    output wire [3:0] en_p_n,
+    output wire [3:0] en_n_n
 );
+    assign en_p_n = ~(os_mag & {4{~os_sign}});
+    assign en_n_n = ~(os_mag & {4{os_sign}});
     reg [7:0] shift;
     assign sdo = shift[7];
 

@@ -3,6 +3,8 @@ figure recording. A bench takes `dut` (a subckt text defining NAME with the stan
 same bench runs the schematic or an extracted netlist."""
 from __future__ import annotations
 
+import re
+
 from ... import figures, pdk, sim
 from ... import spec as specmod
 from . import netlist
@@ -30,6 +32,15 @@ header = sim.header  # one deck header for every bench
 
 def dut(p: SenseAmpParams | None = None) -> str:
     return netlist.subckt(p)
+
+
+def dut_name(text: str) -> str:
+    """The DUT of a netlist text: its last subcircuit (a wrapper or an extracted top cell follows the
+    cells it instantiates)."""
+    m = re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)
+    if not m:
+        raise ValueError("dut text defines no .subckt")
+    return m[-1]
 
 
 def record(figure: str, corner: str, view: str, value: float, unit: str, samples: int, command: str,

@@ -78,7 +78,7 @@ def integrate(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
 
 def deck(corner: str, dv: float, dut: str | None = None, precharge: tuple[str, ...] = PRECHARGE) -> str:
     c = pdk.corner(corner)
-    return sim.render(TEMPLATE, header=bench.header(corner), dut=dut or bench.dut(), name=netlist.NAME,
+    return sim.render(TEMPLATE, header=bench.header(corner), dut=dut or bench.dut(), name=bench.dut_name(dut or bench.dut()),
                       vdd=c.vdd, vcm=bench.vcm(corner), dv=dv, t_clk=bench.T_CLK, t_half=bench.T_CLK / 2,
                       t_edge=bench.T_EDGE, t_in=T_IN, t_slew=T_SLEW, t_step=T_STEP,
                       t_stop=N_CYC * bench.T_CLK, precharge=precharge)

@@ -38,7 +38,7 @@ class Kick:
 def deck(corner: str, dv: float, dut: str | None = None, t_step: float = T_STEP_FULL) -> str:
     c = pdk.corner(corner)
     h = bench.T_CLK / 2
-    return sim.render(TEMPLATE, header=bench.header(corner), dut=dut or bench.dut(), name=netlist.NAME,
+    return sim.render(TEMPLATE, header=bench.header(corner), dut=dut or bench.dut(), name=bench.dut_name(dut or bench.dut()),
                       vdd=c.vdd, vcm=bench.vcm(corner), dv=dv, t_clk=bench.T_CLK, t_half=h,
                       t_edge=bench.T_EDGE, t_open=h - T_OPEN, c_bl=C_BL, t_step=t_step,
                       t_stop=h + bench.T_CLK)

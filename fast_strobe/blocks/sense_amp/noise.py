@@ -99,10 +99,7 @@ FULL = Form((-2.25, -1.5, -0.75, 0.0, 0.75, 1.5, 2.25), decks=14, trials=105)  #
 
 
 def _name(dut: str) -> str:
-    m = re.search(r"^\s*\.subckt\s+(\S+)", dut, re.M | re.I)
-    if not m:
-        raise ValueError("dut text defines no .subckt")
-    return m.group(1)
+    return bench.dut_name(dut)
 
 
 # ---------------------------------------------------------------- transient decks

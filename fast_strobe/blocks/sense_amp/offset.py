@@ -68,10 +68,7 @@ def build_sar(src: Path = RTL) -> tuple[Path, list[str]]:
 def _ctx(corner: str, dut: str | None, seed: int | None, mismatch: bool) -> dict:
     c = pdk.corner(corner)
     text = dut if dut is not None else bench.dut()
-    m = re.search(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)
-    if not m:
-        raise ValueError("dut text defines no .subckt")
-    return dict(corner=corner, header=bench.header(corner, mismatch, seed), dut=text, dut_name=m.group(1),
+    return dict(corner=corner, header=bench.header(corner, mismatch, seed), dut=text, dut_name=bench.dut_name(text),
                 vdd=c.vdd, vcm=bench.vcm(corner), t_clk=bench.T_CLK, t_edge=bench.T_EDGE, t_step=T_STEP,
                 raw=sim.RAW)
 
