@@ -67,6 +67,23 @@ def spec_lines(records: list[dict], corners=("tt", "ss", "ff"), delivered_only=T
     return out
 
 
+def row_status(rid: str, value: float | None) -> str:
+    """PASS/FAIL against the row if its block is delivered; OPEN (shown, not gating) if it is not."""
+    s = specmod.load()
+    ok = value is not None and s.row(rid).margin(value) >= 0
+    if s.row(rid).block not in s.delivered:
+        return "OPEN" + ("" if ok else " (fails)")
+    return "PASS" if ok else "FAIL"
+
+
+def row_line(rid: str, corner: str, value: float | None, unit: str, note: str = "", view: str = "schematic",
+             none: str = "no decision") -> Line:
+    """A bench figure held against its spec row, with the brief's figure beside the limit."""
+    row = specmod.load().row(rid)
+    fig = none if value is None else f"{value:.4g} {unit}{note}"
+    return Line(f"{rid} [{corner}/{view}]", fig, f"{row.limit_text()} (brief {row.brief})", row_status(rid, value))
+
+
 def _spec(full: bool) -> list[Line]:
     return spec_lines(figs.load(), corners=("tt", "ss", "ff"), delivered_only=not full)
 
@@ -93,7 +110,7 @@ def _load_plugins() -> None:
     """Blocks add their stages and faults here (import side effect keeps this file block-agnostic)."""
     import importlib
     for mod in ("fast_strobe.blocks.bitcell.regress", "fast_strobe.blocks.sense_amp.regress",
-                "fast_strobe.blocks.replica.regress"):
+                "fast_strobe.blocks.replica.regress", "fast_strobe.blocks.trim.regress"):
         try:
             importlib.import_module(mod)
         except ModuleNotFoundError as e:
@@ -124,6 +141,7 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--report", help="also write the summary table (markdown) here")
     ap.add_argument("--only", help="comma-separated stage names (prefix match)")
     ap.add_argument("--no-faults", action="store_true")
+    ap.add_argument("--faults", help="run only the faults whose name contains one of these (comma-separated)")
     a = ap.parse_args(argv)
     if not a.full and "FAST_STROBE_FIGURES" not in os.environ:
         # the short run measures into its own file; reports/figures.json holds sign-off figures only
@@ -147,9 +165,11 @@ def main(argv: list[str]) -> int:
     results = []
     if not a.no_faults:
         for f in FAULTS:
+            if a.faults and not any(k in f.name for k in a.faults.split(",")):
+                continue
             print(f"== fault: {f.name}", flush=True)
             t0 = time.perf_counter()
-            with tempfile.TemporaryDirectory(prefix=f"fault_{f.name}_") as d:
+            with tempfile.TemporaryDirectory(prefix="fault_" + re.sub(r"[^\w.-]+", "_", f.name) + "_") as d:
                 old = os.environ.get("FAST_STROBE_FIGURES")
                 os.environ["FAST_STROBE_FIGURES"] = str(Path(d) / "figures.json")
                 try:

@@ -14,20 +14,8 @@ SHORT = [(c, 16) for c in CORNERS] + [("ss", 64)]        # 64/ss: the read-acces
 FULL = [(c, n) for c in CORNERS for n in (16, 64, 128)]
 
 
-def _status(rid: str, value: float | None) -> str:
-    s = specmod.load()
-    row = s.row(rid)
-    ok = value is not None and row.margin(value) >= 0
-    if row.block not in s.delivered:
-        return "OPEN" + ("" if ok else " (fails)")
-    return "PASS" if ok else "FAIL"
-
-
 def _line(rid: str, corner: str, value: float | None, unit: str, note: str = "") -> regress.Line:
-    row = specmod.load().row(rid)
-    fig = ("no decision" + note) if value is None else f"{value:.4g} {unit}{note}"
-    return regress.Line(f"{rid} [{corner}/schematic]", fig, f"{row.limit_text()} (brief {row.brief})",
-                        _status(rid, value))
+    return regress.row_line(rid, corner, value, unit, note, none="no decision" + note)
 
 
 def stage(full: bool) -> list[regress.Line]:

@@ -13,24 +13,8 @@ from . import bench, netlist, params
 CORNERS = ("tt", "ss", "ff")
 
 
-def _status(rid: str, value: float | None) -> str:
-    """PASS/FAIL against the row if the block is delivered; OPEN (shown, not gating) if it is not."""
-    s = specmod.load()
-    row = s.row(rid)
-    if value is None:
-        ok = False
-    else:
-        ok = row.margin(value) >= 0
-    if row.block not in s.delivered:
-        return "OPEN" + ("" if ok else " (fails)")
-    return "PASS" if ok else "FAIL"
-
-
 def _line(rid: str, corner: str, value: float | None, unit: str, note: str = "", view: str = "schematic") -> regress.Line:
-    row = specmod.load().row(rid)
-    fig = "no decision" if value is None else f"{value:.4g} {unit}{note}"
-    return regress.Line(f"{rid} [{corner}/{view}]", fig, f"{row.limit_text()} (brief {row.brief})",
-                        _status(rid, value))
+    return regress.row_line(rid, corner, value, unit, note, view)
 
 
 def benches(full: bool) -> list[regress.Line]:

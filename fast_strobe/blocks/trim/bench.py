@@ -66,11 +66,12 @@ class Transfer:
 
 
 def transfer(corner: str, full: bool = False, sa: SenseAmpParams | None = None, tp: TrimParams | None = None,
-             group: str | None = None, extracted: str | None = None) -> Transfer:
+             group: str | None = None, extracted: str | None = None, codes=None) -> Transfer:
     """`extracted`: an extracted sense-amp netlist text to use instead of the schematic (the trim bank
-    beside it is then the extracted bank if the text defines fs_trim_bank, else the schematic one)."""
+    beside it is then the extracted bank if the text defines fs_trim_bank, else the schematic one).
+    `codes`: measure only these (sorted) instead of the short or full set."""
     tp = tp or default()
-    codes = list(tp.codes) if full else list(SHORT_CODES)
+    codes = sorted(codes) if codes else (list(tp.codes) if full else list(SHORT_CODES))
     decks = [(f"c{c + 100:03d}", offset.sar_deck(corner, dut=netlist.trimmed_dut(c, corner, sa, tp, extracted),
                                                  mismatch=False)) for c in codes]
     res = sim.run_many(decks, group or f"trim_transfer_{corner}{'_full' if full else ''}")
