@@ -6,7 +6,8 @@ import sys
 
 def main(argv: list[str]) -> int:
     if not argv or argv[0] in ("-h", "--help"):
-        print("usage: python -m fast_strobe {spec,sizing,review,pdk,netlist,regress,offset,dynamics,noise,replica,sa-report} [args]\n"
+        print("usage: python -m fast_strobe {build,spec,sizing,review,pdk,netlist,regress,offset,dynamics,noise,replica,sa-report} [args]\n"
+              "  build --rows R --cols C --out DIR   the periphery macro and all its views (fast-strobe build)\n"
               "  spec [FIGURES]   hold measured figures against spec/spec.toml\n"
               "  sizing           hand analysis: write build/sizing.json and print it\n"
               "  review           write reports/spec-review.md from the hand analysis\n"
@@ -52,6 +53,9 @@ def main(argv: list[str]) -> int:
     if cmd == "dynamics":
         from .blocks.sense_amp import dynamics
         return dynamics.main(rest)
+    if cmd == "build":
+        from . import compiler
+        return compiler.main(rest)
     if cmd == "regress":
         from . import regress
         return regress.main(rest)
