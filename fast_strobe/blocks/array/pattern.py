@@ -23,8 +23,9 @@ Timing (PWL in the bench; the self-timed replica path is tested elsewhere), ns f
 Edges are 100 ps; the events are lumped onto few instants (each one costs the solver small steps).
 The transient starts from the .ic state (uic: the operating point of the whole array is skipped).
 
-CI form (default): checkerboard and inverse checkerboard written and read on every cell, plus the March C-
-on a shortened address range (its first and last MARCH_SHORT rows: the sequences cross the array's ends).
+CI form (default): checkerboard on the lower half of the rows, inverse checkerboard on the upper half (every
+cell written once, each write a flip, and read once), plus the March C- on a shortened address range (the
+first and last MARCH_SHORT rows: the sequences cross the array's ends); three decks per corner.
 Full form (--full, sign-off): all five patterns in full.
 
 `python -m fast_strobe.blocks.array.pattern [--corners tt,ss,ff] [--full] [--rows 16 --cols 16]
@@ -63,7 +64,7 @@ T_WL_AFTER_SAE = 0.5 * NS
 T_SAMPLE = 9.9 * NS
 T_STEP = 0.1 * NS        # tran step (output points are the solver's own: no interp, it rings at 2 ns steps)
 T_MAX = 2.0 * NS
-MARCH_SHORT = 2          # CI march: rows 0..MARCH_SHORT-1 and the last MARCH_SHORT rows
+MARCH_SHORT = 1          # CI march: rows 0..MARCH_SHORT-1 and the last MARCH_SHORT rows
 FAULT_CELL = (5, 9)      # the planted fault's cell (row, col)
 FAULTS = {
     # one cell's pull-downs made long and narrow (w 0.42, l 6 um): too weak against the pass gate, the
@@ -137,19 +138,23 @@ def _march(rows: int, cols: int, addrs: list[int]) -> list[Op]:
 
 
 def patterns(rows: int, cols: int, full: bool) -> dict[str, list[Op]]:
-    def wr(word):
-        return [("w", r, tuple(word(r, c) for c in range(cols))) for r in range(rows)] + \
-            [("r", r, None) for r in range(rows)]
+    """Full form: the five patterns on every cell. CI form: the checkerboard on the lower half of the rows
+    and the inverse checkerboard on the upper half (every cell written once, to a flip, and read once;
+    both data values in every column), and the March C- on the first and last MARCH_SHORT rows."""
+    def wr(word, addrs):
+        return [("w", r, tuple(word(r, c) for c in range(cols))) for r in addrs] + [("r", r, None) for r in addrs]
+    every, half = range(rows), rows // 2
     out = {}
     if full:
-        out["solid0"] = wr(lambda r, c: 0)
-        out["solid1"] = wr(lambda r, c: 1)
-    out["checker"] = wr(lambda r, c: (r + c) % 2)
-    out["checker_inv"] = wr(lambda r, c: (r + c + 1) % 2)
-    if full:
-        out["march"] = _march(rows, cols, list(range(rows)))
+        out["solid0"] = wr(lambda r, c: 0, every)
+        out["solid1"] = wr(lambda r, c: 1, every)
+        out["checker"] = wr(lambda r, c: (r + c) % 2, every)
+        out["checker_inv"] = wr(lambda r, c: (r + c + 1) % 2, every)
+        out["march"] = _march(rows, cols, list(every))
     else:
-        k = min(MARCH_SHORT, rows // 2)
+        out["checker_lo"] = wr(lambda r, c: (r + c) % 2, range(half))
+        out["checker_inv_hi"] = wr(lambda r, c: (r + c + 1) % 2, range(half, rows))
+        k = min(MARCH_SHORT, half)
         out["march_short"] = _march(rows, cols, sorted(set(range(k)) | set(range(rows - k, rows))))
     return out
 

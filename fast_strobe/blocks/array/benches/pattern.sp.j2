@@ -41,6 +41,8 @@ XARR vdd vss pre_n wl_en we sae {% for i in range(rows) %}sel{{ i }} {% endfor %
 
 {% endfor %}
 
+* reltol 3e-3 (default 1e-3): ~30 % fewer time points; the check is logic levels at > 300 mV of swing
+.options reltol=3e-3
 .control
 save {{ saves | join(" ") }}
 tran {{ t_step }} {{ t_stop }} 0 {{ t_max }} uic

@@ -1,0 +1,1 @@
+"""Views of the compiled macro: LEF, Liberty, Verilog, datasheet."""

@@ -1,0 +1,158 @@
+"""The macro's datasheet: Markdown with PNG plots, from the measured figures (figures.json) and the
+specification table. Every number printed is a recorded measurement with the command that made it;
+a row without a measurement says so.
+
+  specification table  every row at every corner and view it names: measured worst case, margin, the
+                       brief's figure beside the limit in force, PASS/FAIL/not measured
+  reference paper      the sense amp beside Brum et al.'s 1.94 mV, 10 fJ, 0.125 mV (180 nm; compared,
+                       not graded)
+  plots                offset histograms per corner before and after trim, CLK-to-Q and energy versus
+                       input difference, swing at strobe versus rows and corner, trim transfer curves,
+                       layout pictures
+"""
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+from .. import figures as figs
+from .. import pdk
+from .. import spec as specmod
+
+PAPER = {"vos_sigma": "1.94 mV", "energy_100mhz": "10 fJ", "noise_irn": "0.125 mV"}
+CORNERS = ("tt", "ss", "ff")
+
+
+def _plt():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def _get(records, figure, corner=None, view=None):
+    return [r for r in records if r["figure"] == figure and (corner is None or r["corner"] == corner)
+            and (view is None or r["view"] == view)]
+
+
+def plot_offset_trim(records, out: Path) -> Path | None:
+    """Histograms of Vos before (the calibration's code-0 measurement) and after trim, per corner."""
+    recs = [r for c in CORNERS for r in _get(records, "vos_residual", c, "schematic")]
+    if not recs:
+        return None
+    plt = _plt()
+    fig, axs = plt.subplots(1, len(recs), figsize=(4.2 * len(recs), 3.2), squeeze=False)
+    for ax, r in zip(axs[0], recs):
+        before = [abs(v) for v in r["untrimmed_mV"]]
+        ax.hist(r["untrimmed_mV"], bins=15, alpha=0.6, label="untrimmed")
+        ax.hist([s for s in r["residual_mV"]], bins=15, alpha=0.8, label="after trim (|Vos|)")
+        ax.set_title(f"{r['corner']}: n={r['samples']}, worst {r['value']:.2f} mV (untrimmed {max(before):.1f})")
+        ax.set_xlabel("Vos (mV)")
+        ax.legend(fontsize=7)
+    fig.tight_layout()
+    p = out / "offset_trim.png"
+    fig.savefig(p, dpi=110)
+    plt.close(fig)
+    return p
+
+
+def plot_trim_transfer(records, out: Path) -> Path | None:
+    recs = [r for c in CORNERS for r in _get(records, "trim_step", c, "schematic") if "codes" in r]
+    if not recs:
+        return None
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5.5, 3.6))
+    for r in recs:
+        ax.plot(r["codes"], r["vos_mV"], "o-", ms=3, label=f"{r['corner']} (LSB {r['lsb_mV']:.2f} mV)")
+    ax.set_xlabel("trim code (sign · magnitude)")
+    ax.set_ylabel("Vos (mV)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    p = out / "trim_transfer.png"
+    fig.savefig(p, dpi=110)
+    plt.close(fig)
+    return p
+
+
+def plot_swing(records, out: Path) -> Path | None:
+    recs = [r for r in _get(records, "swing_strobe", view="schematic") if "rows=" in r.get("condition", "")]
+    if not recs:
+        return None
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5.5, 3.6))
+    for c in CORNERS:
+        pts = sorted((int(r["condition"].split("rows=")[1].split()[0]), r["value"]) for r in recs if r["corner"] == c)
+        if pts:
+            ax.plot(*zip(*pts), "o-", label=c)
+    row = specmod.load().row("swing_strobe")
+    for lim in (row.min, row.max):
+        if lim is not None:
+            ax.axhline(lim, color="k", ls="--", lw=0.8)
+    ax.set_xscale("log", base=2)
+    ax.set_xlabel("rows")
+    ax.set_ylabel("BL swing at SAE (mV)")
+    ax.grid(alpha=0.3)
+    ax.legend()
+    fig.tight_layout()
+    p = out / "swing_vs_rows.png"
+    fig.savefig(p, dpi=110)
+    plt.close(fig)
+    return p
+
+
+def spec_table(records) -> list[str]:
+    s = specmod.load()
+    L = ["| row | limit in force | brief | corner | view | measured worst | margin | status |",
+         "|---|---|---|---|---|---|---|---|"]
+    for c in specmod.check(s, records):
+        val = "not measured" if c.worst is None else f"{c.worst:.4g} {c.row.unit}" + (f" (n={c.samples})" if c.samples > 1 else "")
+        mar = "—" if c.margin is None else f"{c.margin:+.3g}"
+        L.append(f"| {c.row.id} | {c.row.limit_text()} | {c.row.brief} | {c.corner} | {c.view} | {val} | {mar} | "
+                 f"{'not measured' if c.status == 'MISSING' else c.status} |")
+    return L
+
+
+def paper_table(records) -> list[str]:
+    L = ["| figure | paper (180 nm, Vcm 0.9 V) | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for rid, ref in PAPER.items():
+        cells = []
+        for c in CORNERS:
+            v = _get(records, rid, c, "schematic")
+            cells.append(f"{v[0]['value']:.3g} {v[0]['unit']}" if v else "—")
+        L.append(f"| {rid} | {ref} | " + " | ".join(cells) + " |")
+    return L
+
+
+def write(out: Path, cell: str, rows: int, cols: int, records: list[dict] | None = None, facts: dict | None = None,
+          pictures: dict[str, Path] | None = None) -> Path:
+    """Write out/datasheet.md and its PNGs. facts: size, pins, Liberty numbers etc. (name -> text)."""
+    out.mkdir(parents=True, exist_ok=True)
+    records = figs.load() if records is None else records
+    L = [f"# {cell}: fast-strobe read periphery, {rows} rows × {cols} columns", "",
+         "Generated by `fast-strobe build`. Figures: sign-off measurements (`make signoff` → reports/figures.json); "
+         "each carries the command that produced it there.", ""]
+    if facts:
+        L += ["## Macro", "", "| item | value |", "|---|---|"] + [f"| {k} | {v} |" for k, v in facts.items()] + [""]
+    L += ["## Specification", ""] + spec_table(records) + [""]
+    L += ["## Beside the reference paper (another node: compared, not graded)", ""] + paper_table(records) + [""]
+    L += ["## Plots", ""]
+    made = {"Offset before and after trim": plot_offset_trim(records, out),
+            "Trim transfer": plot_trim_transfer(records, out),
+            "Swing at strobe versus rows": plot_swing(records, out)}
+    for name in ("clkq_vs_dvin.png", "energy_vs_dvin.png"):
+        src = pdk.REPO / "reports" / "figures" / name
+        if src.exists():
+            shutil.copy(src, out / name)
+            made[name.replace("_", " ").replace(".png", "")] = out / name
+    for k, p in (pictures or {}).items():
+        if p and Path(p).exists():
+            dst = out / Path(p).name
+            if Path(p).resolve() != dst.resolve():
+                shutil.copy(p, dst)
+            made[k] = dst
+    for k, p in made.items():
+        L += [f"### {k}", "", f"![{k}]({p.name})" if p else "(no measurement recorded)", ""]
+    path = out / "datasheet.md"
+    path.write_text("\n".join(L) + "\n")
+    return path
