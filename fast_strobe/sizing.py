@@ -210,6 +210,20 @@ W_LATCH_IN_MAX = 2.0
 L_LATCH_IN_MAX = 1.0  # a longer latch input is too slow to regenerate
 T_SAE_FO4 = 2.5      # replica inverter + SAE buffer driving the sense-amp row, in FO4 delays
 LATCH = dict(w_p=0.84, w_n=0.42)  # latch inverters and switches: minimum-ish, as the reference's M6-M13 ratio
+# Iteration 2 (session 2, simulated, not hand analysis): the milestone-1 hand sizes (long latch inputs
+# L = 1 um, long input pair, 0.42 um tail switch, CTAIL 123 fF + 35 fF physical CP) gave no decision at
+# ss within the 5 ns compare phase and 1.86 ns CLK-to-Q at tt. A sweep of 17 candidates on the benches
+# (CLK-to-Q, energy, kickback, 12-40-sample SAR Monte Carlo at tt/ss/ff; reports/sa-iteration.md) chose
+# these: lvt latch inputs at L = 0.35, a wider input pair (11.04 um: 8 equal fingers on the grid) at
+# L = 1.05 (the shortest the cross-coupled pair's crossing gate straps allow: 3 met1 tracks + 0.27 um),
+# a 2 um tail switch, CTAIL 4 x 4 um, no physical CP, latch NMOS 0.84 / PMOS 1.68 and resets 0.84. It
+# decides at every corner (12 samples: ss CLK-to-Q 803 ps, sigma 2.6 / 2.2 / 3.9 mV tt/ss/ff) at
+# 94-248 fJ, at the cost of noise (no physical CP) and kickback (wider pair).
+SIM_ITERATION = dict(
+    sa=dict(w_in=11.04, l_in=1.05, w_tail=2.0, w_latch_in=4.0, l_latch_in=0.35, w_latch_p=1.68, w_latch_n=0.84, w_reset=0.84,
+            cp_phys_fF=0.0),
+    ctail=(4.0, 4.0),
+    why="simulated iteration (reports/sa-iteration.md)")
 
 
 def design(targets: Targets | None = None) -> Design:
@@ -441,9 +455,18 @@ def design(targets: Targets | None = None) -> Design:
     sa = dict(w_in=w_in, l_in=l_in, w_pre=0.84, l_pre=0.15, w_latch_p=LATCH["w_p"], w_latch_n=LATCH["w_n"],
               latch_in_model=latch_model, w_latch_in=w_lat, l_latch_in=l_lat, cp_phys_fF=round(cp_phys * 1e15, 2),
               l_latch=0.15, w_tail=0.42, l_tail=0.15, w_dis=0.84, l_dis=0.15, cp_fF=round(cp * 1e15, 2))
+    ctail = dict(w=cap_w, l=cap_l, c_fF=round(ctail_real * 1e15, 2), ratio=round(cp / ctail_real, 3))
+    # --- iteration 2: simulated (the hand sizes above miss speed at ss; see SIM_ITERATION) ---
+    for k, v in SIM_ITERATION["sa"].items():
+        S(f"iteration 2: SA {k}", v, "", f"was {sa.get(k, 'the default 0.42')}; {SIM_ITERATION['why']}")
+        sa[k] = v
+    ca, dw = pdk.cap_mim()
+    cw, cl = SIM_ITERATION["ctail"]
+    ctail = dict(w=cw, l=cl, c_fF=round(ca * (cw + dw) * (cl + dw) * 1e15, 2), ratio=None)
+    S("iteration 2: CTAIL as cap_mim_m3_1", ctail["c_fF"], "fF", f"{cw} x {cl} um; {SIM_ITERATION['why']}")
     return Design(
         targets=t, vdd=vdd, vcm=vcm, pitch_um=pitch, sa_width_um=sa_width, sa=sa,
-        ctail=dict(w=cap_w, l=cap_l, c_fF=round(ctail_real * 1e15, 2), ratio=round(cp / ctail_real, 3)),
+        ctail=ctail,
         trim=dict(bits=4, sign=True, lsb_mV=round(lsb, 3), dc_lsb_fF=round(dc_lsb * 1e15, 3), range_mV=round(15 * lsb, 2)),
         bitcell=dict(bc, c_bl_fF=round(c_cell * 1e15, 3), icell_uA={c: round(i * 1e6, 2) for c, i in icell.items()}),
         replica=dict(k=k_for, swing_mV=swing, v_trip_frac=v_trip),

@@ -69,10 +69,13 @@ class Canvas:
         return {r[0] for r in self.rects}
 
 
-def tcl(cv: Canvas, cell: str, ports: list[str], gds: str | None = None) -> str:
+def tcl(cv: Canvas, cell: str, ports: list[str], gds: str | None = None, existing: bool = False) -> str:
     """Magic Tcl painting the canvas flat into `cell`: labels whose name is in `ports` become ports with
-    that index (1-based, in the order given); other labels stay plain labels (named internal nets)."""
-    out = ["drc off", "snap internal", f"cellname rename (UNNAMED) {cell}", f"load {cell}", "box 0 0 0 0"]
+    that index (1-based, in the order given); other labels stay plain labels (named internal nets).
+    existing=True: load `cell` from its .mag in the working directory (e.g. one holding subcell uses,
+    written by the caller) and paint on top of it, instead of starting an empty cell."""
+    head = [f"load {cell}"] if existing else [f"cellname rename (UNNAMED) {cell}", f"load {cell}"]
+    out = ["drc off", "snap internal", *head, "box 0 0 0 0"]
     by: dict[str, list] = {}
     for lay, *c in cv.rects:
         by.setdefault(lay, []).append(c)

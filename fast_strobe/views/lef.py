@@ -11,8 +11,8 @@ sky130 GDS layers used (from $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.ma
   met4       71/20    71/16   71/5
   met5       72/20    72/16   72/5
 
-A pin's PORT is every pin shape (L/16) under one of its labels (L/5); where a label has no pin shape under
-it, the drawn shape (L/20) under it is used. A pin named in `pins` without a label is an error. OBS: every
+A pin's PORT is every pin shape (L/16) and every drawn shape (L/20) under one of its labels (L/5) (the pin
+boxes Magic writes are label-sized; the drawn shape under them is the rail or wire the router can reach). A pin named in `pins` without a label is an error. OBS: every
 drawn shape (L/20) of each metal layer the cell uses, except the drawn shapes that carry a pin's label
 (those are the pin). Coordinates are written relative to the bounding box's lower-left corner
 (ORIGIN = -lower-left, as Magic's `lef write` does).
@@ -74,11 +74,7 @@ def write_lef(gds: Path, cell: str, pins: dict[str, str], out: Path) -> Path:
     for lb in labels:
         if lb.text not in pins:
             continue
-        found = []
-        for dt in (PIN, DRAWING):
-            found = [p for p in polys.get((lb.layer, dt), []) if p.contain(lb.origin)]
-            if found:
-                break
+        found = [p for dt in (PIN, DRAWING) for p in polys.get((lb.layer, dt), []) if p.contain(lb.origin)]
         if not found:
             raise ValueError(f"{gds}:{cell}: label {lb.text} at {lb.origin} on {lb.layer}/{lb.texttype} has no "
                              f"shape under it")

@@ -8,7 +8,7 @@
 *   SAE: the sense amps' CLK (high = compare); Qj/QBj their SR-latch outputs (data out, held while SAE low).
 * Cell (r, c): X{r}_{c} on WL{r}, BL{c}/BLB{c}. Only sky130_fd_pr 1.8 V devices; mult equals m.
 {% if faults %}
-* PLANTED FAULT(S): {% for (r, c), cell in faults.items() %}cell ({{ r }}, {{ c }}) is {{ cell }}; {% endfor %}
+* PLANTED FAULT(S): {% for (r, c), cell in faults.items() %}cell ({{ r }}, {{ c }}) is "{{ cell }}"; {% endfor %}
 
 {% endif %}
 .subckt {{ name }} VDD VSS PRE_N WL_EN WE SAE

@@ -25,7 +25,8 @@ The transient starts from the .ic state (uic: the operating point of the whole a
 
 CI form (default): checkerboard on the lower half of the rows, inverse checkerboard on the upper half (every
 cell written once, each write a flip, and read once), plus the March C- on a shortened address range (the
-first and last MARCH_SHORT rows: the sequences cross the array's ends); three decks per corner.
+last MARCH_SHORT = 1 row: r0, w1, r1, w0, r0 on its cells); three decks per corner, 38 cycles. Measured
+197 s on 2 cores with the march on 2 rows (44 cycles): one row brings it under the ~3 min budget.
 Full form (--full, sign-off): all five patterns in full.
 
 `python -m fast_strobe.blocks.array.pattern [--corners tt,ss,ff] [--full] [--rows 16 --cols 16]
@@ -34,11 +35,10 @@ Full form (--full, sign-off): all five patterns in full.
 from __future__ import annotations
 
 import argparse
-import json
 import math
 import sys
 import time
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -64,12 +64,14 @@ T_WL_AFTER_SAE = 0.5 * NS
 T_SAMPLE = 9.9 * NS
 T_STEP = 0.1 * NS        # tran step (output points are the solver's own: no interp, it rings at 2 ns steps)
 T_MAX = 2.0 * NS
-MARCH_SHORT = 1          # CI march: rows 0..MARCH_SHORT-1 and the last MARCH_SHORT rows
+MARCH_SHORT = 1          # CI march: the last MARCH_SHORT rows (the far end from row 0)
 FAULT_CELL = (5, 9)      # the planted fault's cell (row, col)
 FAULTS = {
-    # one cell's pull-downs made long and narrow (w 0.42, l 6 um): too weak against the pass gate, the
-    # cell's 0 node rises during a read (or a write cannot be resisted): the cell flips
-    "weak_pd": dict(w_pd=0.42, l=6.0),
+    # one cell's cross-coupling broken (a gate shorted to a rail): the bitcell generator's open-loop variant
+    # with its left inverter's input on VSS and the right one's on VDD: Q held at 1 whatever is written
+    "stuck1": ("VSS", "VDD"),
+    # the same, held at 0
+    "stuck0": ("VDD", "VSS"),
 }
 
 
@@ -100,6 +102,10 @@ class ArrayParams:
         return getattr(self.rp, k)
 
 
+def fault_cell(p: ArrayParams) -> tuple[int, int]:
+    return min(FAULT_CELL[0], p.rows - 1), min(FAULT_CELL[1], p.cols - 1)
+
+
 def array_name(p: ArrayParams) -> str:
     return f"fs_array_{p.rows}x{p.cols}" + (f"_{p.fault}" if p.fault else "")
 
@@ -111,11 +117,11 @@ def subckts(p: ArrayParams) -> str:
     if p.fault:
         if p.fault not in FAULTS:
             raise ValueError(f"unknown fault {p.fault!r} (have {sorted(FAULTS)})")
-        from ..bitcell.params import default as bc_default
         name = f"fs_bitcell_fault_{p.fault}"
-        parts.append(bitcell.subckt(bc_default().with_(**FAULTS[p.fault]), name=name))
-        r, c = FAULT_CELL
-        faults[(min(r, p.rows - 1), min(c, p.cols - 1))] = name
+        parts.append(bitcell.subckt_open(name=name))
+        r, c = fault_cell(p)
+        gl, gr = FAULTS[p.fault]
+        faults[(r, c)] = f"{gl} {gr} {name}"
     parts.append(sim.render("blocks/array/array.sp.j2", p=p, rows=p.rows, cols=p.cols, name=array_name(p),
                             cell=bitcell.NAME, sa=sense_amp.NAME, faults=faults))
     return "\n".join(parts)
@@ -140,7 +146,7 @@ def _march(rows: int, cols: int, addrs: list[int]) -> list[Op]:
 def patterns(rows: int, cols: int, full: bool) -> dict[str, list[Op]]:
     """Full form: the five patterns on every cell. CI form: the checkerboard on the lower half of the rows
     and the inverse checkerboard on the upper half (every cell written once, to a flip, and read once;
-    both data values in every column), and the March C- on the first and last MARCH_SHORT rows."""
+    both data values in every column), and the March C- on the last MARCH_SHORT rows."""
     def wr(word, addrs):
         return [("w", r, tuple(word(r, c) for c in range(cols))) for r in addrs] + [("r", r, None) for r in addrs]
     every, half = range(rows), rows // 2
@@ -154,8 +160,7 @@ def patterns(rows: int, cols: int, full: bool) -> dict[str, list[Op]]:
     else:
         out["checker_lo"] = wr(lambda r, c: (r + c) % 2, range(half))
         out["checker_inv_hi"] = wr(lambda r, c: (r + c + 1) % 2, range(half, rows))
-        k = min(MARCH_SHORT, half)
-        out["march_short"] = _march(rows, cols, sorted(set(range(k)) | set(range(rows - k, rows))))
+        out["march_short"] = _march(rows, cols, list(range(rows - min(MARCH_SHORT, rows), rows)))
     return out
 
 
@@ -262,7 +267,7 @@ def deck(corner: str, name: str, ops: list[Op], p: ArrayParams, mem0: np.ndarray
               f"write: WE {T_WE[0] / NS:g}-{T_WE[1] / NS:g}, WL_EN {T_WL[0] / NS:g}-{T_WL[1] / NS:g}",
               f"read: WL_EN {T_WL[0] / NS:g}-{(T_WL[0] + T_DEV + T_WL_AFTER_SAE) / NS:g}, SAE "
               f"{(T_WL[0] + T_DEV) / NS:g}-{T_SAE_OFF / NS:g}, Q sampled at {T_SAMPLE / NS:g}"]
-    what = f"pattern {name}, {n} operations" + (f"; PLANTED FAULT {p.fault} at cell {FAULT_CELL}" if p.fault else "")
+    what = f"pattern {name}, {n} operations" + (f"; PLANTED FAULT {p.fault} at cell {fault_cell(p)}" if p.fault else "")
     return sim.render(
         "blocks/array/benches/pattern.sp.j2", corner=corner, rows=p.rows, cols=p.cols, what=what, ncycles=n,
         t_cyc=T_CYC, timing=timing, header=sim.header(corner), subckts=subckts(p), vdd=vdd,
@@ -354,7 +359,7 @@ def record(out: dict[str, list[PatternResult]], full: bool, rows: int, cols: int
                        min_swing_at_sae_mV=min(r.min_swing_mV for r in rs),
                        patterns={r.pattern: r.failures for r in rs},
                        timing_ns=dict(cycle=T_CYC / NS, wl_en_to_sae=T_DEV / NS, sample=T_SAMPLE / NS),
-                       **({"fault": f"{fault} at cell {FAULT_CELL}"} if fault else {}),
+                       **({"fault": f"{fault} at cell (row, col) {FAULT_CELL} (clipped to the array)"} if fault else {}),
                        **({"path": path} if path else {}))
 
 

@@ -151,9 +151,12 @@ def geometry(p: BitcellParams, opts: "LayoutOptions | None" = None) -> Geometry:
     return g
 
 
-def _half(p: BitcellParams, g: Geometry, opts: LayoutOptions, mirror: bool) -> Canvas:
+def _half(p: BitcellParams, g: Geometry, opts: LayoutOptions, mirror: bool, tie: str | None = None) -> Canvas:
     """Left half (PG_L, PD_L, PU_L, their contacts and pins); the right half is its 180-degree rotation.
-    mirror=True draws the right half's variant (only differs when a fault touches one device)."""
+    mirror=True draws the right half's variant (only differs when a fault touches one device).
+    tie (replica cells only; None = the 6T's cross-coupling): the other inverter's gate contact, which lands
+    on this half's Q strap at (xpc, H - y_stub), is cut off the strap and tied instead to 'vdd' (li down to
+    the VDD li on y = 0) or 'vss' (li to x = 0, mcon/via1 onto the VSS met2 at x = 0, at y = REPLICA_VSS_Y)."""
     cv = Canvas()
     W, H = g.W, g.H
     w_pd = snap(0.75 * p.w_pd) if (opts.missize_pd and not mirror) else p.w_pd
@@ -193,8 +196,11 @@ def _half(p: BitcellParams, g: Geometry, opts: LayoutOptions, mirror: bool) -> C
     cv.r("locali", g.xpc - c2 - LI_ENC1, H - c2, W / 2 + c2, H + c2)                      # VDD
     cv.r("locali", g.xb - c2 - LI_ENC1, y_q - c2, g.xpc + c2, y_q + c2)                   # Q strap
     y_rs = H - g.y_stub                                                                   # gate-R contact
-    cv.r("locali", g.xpc - c2, y_rs - c2 - LI_ENC1, g.xpc + c2, y_q + c2)
-    cv.label("Q", "locali", g.xpc, (y_rs + y_qp) / 2, port=False)
+    if tie is None:
+        cv.r("locali", g.xpc - c2, y_rs - c2 - LI_ENC1, g.xpc + c2, y_q + c2)
+        cv.label("Q", "locali", g.xpc, (y_rs + y_qp) / 2, port=False)
+    else:
+        _tie(cv, g, tie, y_rs, y_qp, y_q)
     # mcon / via stacks and metals
     for x, y in ((g.xb, 0.0), (0.0, H), (W / 2, H)):
         cv.sq("viali", x, y, LICON)
@@ -208,6 +214,61 @@ def _half(p: BitcellParams, g: Geometry, opts: LayoutOptions, mirror: bool) -> C
     cv.label("BL", "metal2", g.xb, H / 2)
     cv.label("VSS", "metal2", 0.0, H / 2)
     return cv
+
+
+REPLICA_VSS_Y = 0.44      # replica cell: y of the gate-to-VSS tie's mcon/via1 on the VSS met2 (x = 0)
+REPLICA_RWL_X = 1.285     # replica cell: x of the RWL met2 (via1 onto the WL met1 of active cells)
+
+
+def _tie(cv: Canvas, g: Geometry, tie: str, y_rs: float, y_qp: float, y_q: float):
+    """Replica variant of the Q strap (see _half): Q keeps its pdiff contact and strap; the landing pad of
+    the other gate's contact (xpc, y_rs) is separate and goes to VDD or VSS."""
+    c2 = LICON / 2
+    W = g.W
+    cv.r("locali", g.xpc - c2, y_qp - c2 - LI_ENC1, g.xpc + c2, y_q + c2)                 # Q (pdiff contact up)
+    cv.label("Q", "locali", g.xpc, y_q, port=False)
+    cv.r("locali", g.xpc - c2 - LI_ENC1, y_rs - c2, g.xpc + c2 + LI_ENC1, y_rs + c2)      # gate pad (x-enclosed)
+    if tie == "vdd":
+        cv.r("locali", g.xpc - c2, -c2, g.xpc + c2, y_rs)
+        cv.r("locali", g.xpc - c2, -c2, W / 2, c2)                                        # onto the VDD li (y = 0)
+    elif tie == "vss":
+        y = REPLICA_VSS_Y
+        cv.r("locali", g.xpc - c2, y - c2, g.xpc + c2, y_rs)
+        cv.r("locali", -c2, y - c2, g.xpc + c2, y + c2)
+        cv.sq("viali", 0.0, y, LICON)
+        cv.r("metal1", -M1_PAD[0] / 2, y - M1_PAD[1] / 2, M1_PAD[0] / 2, y + M1_PAD[1] / 2)
+        cv.sq("via", 0.0, y, VIA1)
+        cv.r("metal2", -M2_PAD[0] / 2, y - M2_PAD[1] / 2, M2_PAD[0] / 2, y + M2_PAD[1] / 2)
+    else:
+        raise ValueError(f"tie must be 'vdd' or 'vss', not {tie!r}")
+
+
+def replica_cell(p: BitcellParams | None = None, opts: LayoutOptions | None = None,
+                 active: bool = True) -> tuple[Canvas, Geometry]:
+    """The replica cell (fs_bitcell_replica: the 6T with the inverters' gates GL/GR brought out), same
+    pitch and devices as cell(): only the cross-coupling li differs. active: GL = VDD, GR = VSS (Q forced
+    to 0) and a via1 + met2 pad at (REPLICA_RWL_X, H/2) onto the WL met1 for the RWL met2; inactive:
+    GL = VSS, GR = VDD (Q forced to 1) and the WL met1 tied to the VSS met2 at x = 0 (via1 at (0, H/2)).
+    Ports as cell(): BL BLB WL VDD VSS (WL is VSS in an inactive cell)."""
+    p, opts = p or default(), opts or LayoutOptions()
+    g = geometry(p, opts)
+    left, right = ("vss", "vdd") if active else ("vdd", "vss")     # left half lands GR, right half lands GL
+    cv = Canvas()
+    cv.place(_half(p, g, opts, False, tie=left))
+    cv.place(_half(p, g, opts, True, tie=right).rotate180(g.W / 2, g.H / 2),
+             rename={"BL": "BLB", "Q": "QB", "VSS": None})
+    y = g.H / 2
+    if active:
+        cv.sq("via", REPLICA_RWL_X, y, VIA1)
+        cv.r("metal2", REPLICA_RWL_X - M2_PAD[0] / 2, y - M2_PAD[1] / 2, REPLICA_RWL_X + M2_PAD[0] / 2,
+             y + M2_PAD[1] / 2)
+    else:
+        cv.r("metal1", -M1_PAD[0] / 2, y - M1_PAD[1] / 2, M1_PAD[0] / 2, y + M1_PAD[1] / 2)
+        cv.sq("via", 0.0, y, VIA1)
+        cv.r("metal2", -M2_PAD[0] / 2, y - M2_PAD[1] / 2, M2_PAD[0] / 2, y + M2_PAD[1] / 2)
+    cv.label("WL", "metal1", g.W / 2 - 0.4, g.H / 2)
+    cv.label("VDD", "metal2", g.W / 2, g.H / 4)
+    return cv, g
 
 
 def cell(p: BitcellParams | None = None, opts: LayoutOptions | None = None) -> tuple[Canvas, Geometry]:

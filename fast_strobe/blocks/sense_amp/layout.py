@@ -67,6 +67,7 @@ DIFF_SP = 0.27
 TRACK_PITCH = 0.40    # met1 channel tracks (0.26 wide)
 M1_TRACK = 0.26
 M2_W = 0.26
+L_IN_MIN = round(3 * M1_TRACK + 0.27, 3)   # crossing gate straps + met1.2 to the drain straps on both sides
 VIA1 = 0.26           # Magic via1 drawn size (0.15 cut + 0.055)
 VIA2 = 0.28
 VIA3 = 0.32
@@ -612,8 +613,9 @@ def unsupported(p: SenseAmpParams) -> list[str]:
     nl = latch_in_fingers(p)
     if abs(snap(p.w_latch_in / nl) * nl - p.w_latch_in) > 1e-6:
         why.append(f"w_latch_in = {p.w_latch_in} um does not split into {nl} equal fingers on the {GRID} um grid")
-    if p.l_in < 0.8:
-        why.append(f"l_in = {p.l_in} um: a crossed gate row of the input pair needs L >= 0.8 um for two straps")
+    if p.l_in < L_IN_MIN:
+        why.append(f"l_in = {p.l_in} um: a crossed gate row of the input pair needs L >= {L_IN_MIN} um for two "
+                   "straps between the drain straps (3 met1 tracks + 0.27 um)")
     if p.fault_narrow_m1:
         why.append("fault_narrow_m1 is a schematic-level fault; the layout draws M1 = M2")
     return why
@@ -810,8 +812,8 @@ def build(p: SenseAmpParams | None = None, opts: LayoutOptions | None = None) ->
             (xs1, ya_), (xs2, yb_) = ends
             cv.r("metal1", xs1[-1], ya_ - M1_TRACK / 2, xs2[0], yb_ + M1_TRACK / 2)
     xL, xR = m2x["INP"], m2x["INN"]
-    if L < 0.8:
-        raise NotImplementedError(f"l_in = {L}: a crossed gate row needs L >= 0.8 um for its two straps")
+    if L < L_IN_MIN:
+        raise NotImplementedError(f"l_in = {L}: a crossed gate row needs L >= {L_IN_MIN} um for its two straps")
     for (g0, g1), kd in zip(qgates, pat1):
         gc = (g0 + g1) / 2
         if kd == "A":                                  # column 1 = M1 (INP, left track), column 2 = M2: direct

@@ -74,7 +74,7 @@ def default() -> SenseAmpParams:
     side = sizing.snap((need / ca) ** 0.5 - dw) if need > ca * (2.0 + dw) ** 2 / 2 else 0.0
     side = max(side, 2.0) if side else 0.0
     return SenseAmpParams(w_in=d.sa["w_in"], l_in=d.sa["l_in"], w_tail=d.sa["w_tail"], w_dis=d.sa["w_dis"],
-                          w_pre=d.sa["w_pre"], w_latch_p=d.sa["w_latch_p"], w_latch_n=d.sa["w_latch_n"],
+                          w_pre=d.sa["w_pre"], w_latch_p=d.sa["w_latch_p"], w_latch_n=d.sa["w_latch_n"], w_reset=d.sa.get("w_reset", 0.42),
                           latch_in_model=d.sa["latch_in_model"], w_latch_in=d.sa["w_latch_in"],
                           l_latch_in=d.sa["l_latch_in"],
                           ctail_w=d.ctail["w"], ctail_l=d.ctail["l"], cp_w=side, cp_l=side)

@@ -6,13 +6,14 @@ import re
 from ... import pdk, sim
 from ..sense_amp import netlist as sa_netlist
 from ..sense_amp.params import SenseAmpParams
-from .params import TrimParams, default, enables
+from .params import TrimParams, default, levels, ports
 
 NAME = "fs_trim_bank"
 
 
 def subckt(p: TrimParams | None = None, name: str = NAME) -> str:
-    return sim.render("blocks/trim/trim_bank.sp.j2", p=p or default(), name=name)
+    p = p or default()
+    return sim.render("blocks/trim/trim_bank.sp.j2", p=p, name=name, ports=ports(p.bits))
 
 
 def trimmed_dut(code: int, corner: str, sa: SenseAmpParams | None = None, tp: TrimParams | None = None,
@@ -23,17 +24,15 @@ def trimmed_dut(code: int, corner: str, sa: SenseAmpParams | None = None, tp: Tr
     the schematics."""
     tp = tp or default()
     vdd = pdk.corner(corner).vdd
-    ep, en = enables(code, tp.bits)
-    ports = "VDD VSS CLK INP INN Q QB OUTP OUTN DIP DIN"
+    lv = levels(code, tp.bits)
+    sa_ports = "VDD VSS CLK INP INN Q QB OUTP OUTN DIP DIN"
     if cells is None:
         cells = sa_netlist.subckt(sa) + subckt(tp)
     elif not re.search(rf"^\.subckt\s+{NAME}\b", cells, re.M | re.I):
         cells += subckt(tp)
-    lines = [cells, f".subckt tb_sa_trim {ports}",
-             f"XSA {ports} {sa_netlist.NAME}",
-             f"XTRIM VDD DIP DIN {' '.join(f'ENP_N{i}' for i in range(tp.bits))} "
-             f"{' '.join(f'ENN_N{i}' for i in range(tp.bits))} {NAME}"]
-    for side, lv in (("P", ep), ("N", en)):
-        lines += [f"VEN{side}{i} EN{side}_N{i} VSS {vdd * b}" for i, b in enumerate(lv)]
+    lines = [cells, f".subckt tb_sa_trim {sa_ports}",
+             f"XSA {sa_ports} {sa_netlist.NAME}",
+             f"XTRIM {' '.join(ports(tp.bits))} {NAME}"]
+    lines += [f"V{n} {n} VSS {vdd * b}" for n, b in lv.items()]
     lines.append(".ends tb_sa_trim")
     return "\n".join(lines) + "\n"

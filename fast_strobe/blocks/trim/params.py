@@ -1,8 +1,16 @@
-"""Trim-bank parameters. One unit = one PMOS varactor: source and drain on a drain node Di, gate on an
+"""Trim-bank parameters. One varactor = one PMOS with source and drain on a drain node Di, gate on an
 active-low enable, body on VDD. Enabled (gate at VSS) while Di sits near VDD the channel is inverted and
 Di sees the gate capacitance Cox·W·L; disabled (gate at VDD) the channel is off and Di sees only the
-overlap and junctions, which are present in both states and on both sides (symmetric). Bit i is
-2**i units (m = mult = 2**i), so the binary weights are made of identical devices."""
+overlap and junctions, present in both states.
+
+The smallest varactor the rules allow (0.42 x 0.15 um, ~0.5 fF) moves the offset by ~2.3 mV at tt
+(measured), more than the 1 mV step. A unit is therefore a differential pair of varactors on one enable:
+a long one on the node the sign selects and a short one (l_u) on the other node. The differential
+capacitance is Cox·W·(L_long − l_u) (overlaps and junctions cancel); the common part, Cox·W·l_u per unit
+on both nodes, slows both and compresses the transfer. Bit i is therefore ONE pair whose long device is
+l_u + dl·2**i: the differential capacitance Cox·W·dl·2**i is binary by construction, to first order (the same W and the
+same short-channel edges on both devices cancel), and the common part grows by one short device per bit
+instead of one per unit."""
 from __future__ import annotations
 
 from dataclasses import dataclass, replace
@@ -13,10 +21,17 @@ class TrimParams:
     """Sizes in um."""
     bits: int = 4
     w_u: float = 0.42
-    l_u: float = 0.15
+    l_u: float = 0.15       # the short varactor
+    # long varactor of bit i. Nominal l_u + 0.035 * 2**i; the measured bit weights (tt transfer, steps at
+    # codes 1->2, 3->4, 7->8) were 1 : 1.95 : 3.75 : 7.15 (a long gate gives less capacitance per length
+    # on the falling drain node), so bits 1-3 are lengthened by 2/1.95, 4/3.75, 8/7.15 (5 nm grid).
+    l_long: tuple = (0.185, 0.22, 0.30, 0.465)
     model: str = "sky130_fd_pr__pfet_01v8"
     # planted-fault option: bit `fault_dead_bit` drawn with no unit (a missing capacitor), -1 = none
     fault_dead_bit: int = -1
+
+    def l_big(self, bit: int) -> float:
+        return self.l_long[bit]
 
     @property
     def codes(self) -> range:
@@ -30,6 +45,21 @@ class TrimParams:
 
 def default() -> TrimParams:
     return TrimParams()
+
+
+def ports(bits: int = 4) -> list[str]:
+    return (["VDD", "DIP", "DIN"] + [f"ENP_N{i}" for i in range(bits)] + [f"ENN_N{i}" for i in range(bits)]
+            + [f"ENP{i}" for i in range(bits)] + [f"ENN{i}" for i in range(bits)])
+
+
+def levels(code: int, bits: int = 4) -> dict[str, int]:
+    """Logic level (0/1) of every enable port for a signed code, as rtl/trim_reg.v drives them."""
+    p, n = enables(code, bits)
+    out = {}
+    for i in range(bits):
+        out[f"ENP_N{i}"], out[f"ENN_N{i}"] = p[i], n[i]
+        out[f"ENP{i}"], out[f"ENN{i}"] = 1 - p[i], 1 - n[i]
+    return out
 
 
 def enables(code: int, bits: int = 4) -> tuple[list[int], list[int]]:

@@ -1,0 +1,57 @@
+"""SPICE of the periphery tile for C columns: C x fs_sense_amp + C x fs_trim_bank.
+
+Per column i (0 .. C-1): the trim bank's DIP/DIN on its sense amp's DIP/DIN (nets DIP_i / DIN_i), the sense
+amps' OUTP/OUTN internal (OUTP_i / OUTN_i), every CLK on the shared pin SAE, VDD/VSS shared.
+
+Pin names (SPICE-safe, no brackets; i = column, b = trim bit, LSB 0):
+    VDD VSS SAE, then per column  BL_i (= sense-amp INP)  BLB_i (= INN)  Q_i  QB_i
+    ENP_N_i_b (trim bank's ENP_N<b>, active low, Di+ side)  ENN_N_i_b (ENN_N<b>, Di- side)
+e.g. BL_3, ENP_N_3_2 = column 3's ENP_N2. Subcircuit name: fs_periphery_c<C>."""
+from __future__ import annotations
+
+from ..sense_amp import netlist as sa_netlist
+from ..sense_amp.params import SenseAmpParams
+from ..trim import netlist as trim_netlist
+from ..trim.params import TrimParams, default as trim_default
+
+
+def name(cols: int) -> str:
+    return f"fs_periphery_c{cols}"
+
+
+def column_pins(i: int, bits: int = 4) -> list[str]:
+    return ([f"BL_{i}", f"BLB_{i}", f"Q_{i}", f"QB_{i}"] + [f"ENP_N_{i}_{b}" for b in range(bits)]
+            + [f"ENN_N_{i}_{b}" for b in range(bits)])
+
+
+def ports(cols: int, bits: int = 4) -> list[str]:
+    return ["VDD", "VSS", "SAE"] + [p for i in range(cols) for p in column_pins(i, bits)]
+
+
+def directions(cols: int, bits: int = 4) -> dict[str, str]:
+    d = {"VDD": "inout", "VSS": "inout", "SAE": "input"}
+    for i in range(cols):
+        for p in column_pins(i, bits):
+            d[p] = "output" if p.startswith(("Q_", "QB_")) else "input"
+    return d
+
+
+def top(cols: int, tp: TrimParams | None = None) -> str:
+    """The tile's .subckt alone (the leaf subckts are not included)."""
+    tp = tp or trim_default()
+    if cols < 1:
+        raise ValueError("cols >= 1")
+    ps = ports(cols, tp.bits)
+    lines = [f"* fast-strobe periphery tile, {cols} column(s): fs_sense_amp + fs_trim_bank per column",
+             f".subckt {name(cols)} " + " ".join(ps)]
+    for i in range(cols):
+        lines.append(f"XSA{i} VDD VSS SAE BL_{i} BLB_{i} Q_{i} QB_{i} OUTP_{i} OUTN_{i} DIP_{i} DIN_{i} {sa_netlist.NAME}")
+        lines.append(f"XTRIM{i} VDD DIP_{i} DIN_{i} " + " ".join(f"ENP_N_{i}_{b}" for b in range(tp.bits)) + " "
+                     + " ".join(f"ENN_N_{i}_{b}" for b in range(tp.bits)) + f" {trim_netlist.NAME}")
+    lines.append(f".ends {name(cols)}")
+    return "\n".join(lines) + "\n"
+
+
+def subckt(cols: int, sa: SenseAmpParams | None = None, tp: TrimParams | None = None) -> str:
+    """Leaf subckts (sense amp, trim bank) followed by the tile."""
+    return sa_netlist.subckt(sa) + "\n" + trim_netlist.subckt(tp) + "\n" + top(cols, tp)

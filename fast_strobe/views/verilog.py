@@ -1,0 +1,189 @@
+"""Behavioural Verilog of the periphery macro, and the transistor-level vectors that check it.
+
+Pins as the macro's (LEF/Liberty), buses flattened for gate-level compatibility:
+  VDD, VSS                      inout, unused by the model
+  SAE                           input, the sense amps' common CLK (high = compare)
+  BL[C-1:0], BLB[C-1:0]         inputs: the bitlines reduced to 1 bit each. Encoding (chosen here):
+                                  BL=1, BLB=0  -> the cell pulls BLB down: reads 1 (INP > INN, Q = 1)
+                                  BL=0, BLB=1  -> reads 0 (Q = 0)
+                                  BL == BLB or X/Z -> no differential signal: the sense amp's decision is
+                                                      undefined, Q = QB = X (not 'previous value')
+  Q[C-1:0], QB[C-1:0]           outputs: on SAE rising, after T_CLKQ, Q <= decision, QB <= ~decision; held
+                                  (SR latch) while SAE is low. X at power-up, until the first comparison.
+  ENP_N[4C-1:0], ENN_N[4C-1:0]  static trim enables, active low, bit 4*i+b = sense amp i's bit b. No
+                                  functional effect (the trim cancels offset, below this abstraction); a code
+                                  with bits enabled on both sides of one sense amp (trim_reg.v never produces
+                                  one) prints a warning.
+  RBL_PRE_N, WLE                inputs of the replica column
+  RSAE                          output: rises T_RSAE after WLE rises while the replica bitline is released
+                                  (RBL_PRE_N high); falls T_RSAE_PRE after RBL_PRE_N falls (precharge).
+
+Delays: Verilog parameters (ns). write_verilog(..., liberty=path) takes them from the Liberty's middle
+table points (SAE->Q[0] cell_rise, WLE->RSAE cell_rise, RBL_PRE_N->RSAE cell_fall); without one they are 0.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .. import pdk, sim
+from ..blocks.sense_amp import bench as sa_bench
+from ..blocks.trim import netlist as trim_netlist
+
+BITS = 4
+
+
+def _lib_middle(liberty: Path) -> dict[str, float]:
+    """Middle table values (ns) of the three arcs in a Liberty written by views.liberty.write_liberty."""
+    text = Path(liberty).read_text()
+
+    def mid(block_re: str, kind: str) -> float:
+        m = re.search(block_re + r".*?" + kind + r"\(\w+\)\s*\{\s*values\(\s*\\?\s*(.*?)\);", text, re.S)
+        if not m:
+            raise ValueError(f"{liberty}: no {kind} after {block_re!r}")
+        rows = [[float(v) for v in r.split(",")] for r in re.findall(r'"([^"]*)"', m.group(1))]
+        return rows[len(rows) // 2][len(rows[0]) // 2]
+    return dict(T_CLKQ=mid(r"bus \(Q\)", "cell_rise"),
+                T_RSAE=mid(r'related_pin : "WLE"', "cell_rise"),
+                T_RSAE_PRE=mid(r'related_pin : "RBL_PRE_N"', "cell_fall"))
+
+
+def write_verilog(rows: int, cols: int, cell: str, out: Path, liberty: Path | None = None) -> Path:
+    d = _lib_middle(liberty) if liberty else dict(T_CLKQ=0.0, T_RSAE=0.0, T_RSAE_PRE=0.0)
+    src = f"""// {cell}: behavioural model of the fast-strobe read periphery ({cols} sense amps, replica column for
+// {rows} rows), written by fast_strobe.views.verilog. Delays (ns) {'from ' + Path(liberty).name if liberty else 'zero: no Liberty given'}.
+// BL/BLB are 1-bit abstractions of the bitline pair: BL=1,BLB=0 reads 1; BL=0,BLB=1 reads 0; equal -> X.
+`timescale 1ns/1ps
+/* verilator lint_off UNUSEDSIGNAL */
+/* verilator lint_off UNUSEDPARAM */
+module {cell} #(
+  parameter real T_CLKQ = {d['T_CLKQ']:.4f},      // SAE rising -> Q/QB
+  parameter real T_RSAE = {d['T_RSAE']:.4f},      // WLE rising -> RSAE rising
+  parameter real T_RSAE_PRE = {d['T_RSAE_PRE']:.4f}   // RBL_PRE_N falling -> RSAE falling
+) (
+  inout  wire VDD,
+  inout  wire VSS,
+  input  wire SAE,
+  input  wire [{cols - 1}:0] BL,
+  input  wire [{cols - 1}:0] BLB,
+  output reg  [{cols - 1}:0] Q,
+  output reg  [{cols - 1}:0] QB,
+  input  wire [{BITS * cols - 1}:0] ENP_N,
+  input  wire [{BITS * cols - 1}:0] ENN_N,
+  input  wire RBL_PRE_N,
+  input  wire WLE,
+  output reg  RSAE
+);
+  localparam integer COLS = {cols};
+  localparam integer BITS = {BITS};
+  integer i;
+
+  // decision of one sense amp from its 1-bit bitline pair: BL when the pair differs, else X
+  function automatic logic decide(input logic bl, input logic blb);
+    decide = ((bl ^ blb) === 1'b1) ? bl : 1'bx;
+  endfunction
+
+  initial begin
+    Q = {{COLS{{1'bx}}}};
+    QB = {{COLS{{1'bx}}}};
+    RSAE = 1'bx;
+  end
+
+  // sense amps: decide on SAE rising, hold (SR latch) through reset
+  always @(posedge SAE) begin
+    for (i = 0; i < COLS; i = i + 1) begin
+      Q[i] <= #(T_CLKQ) decide(BL[i], BLB[i]);
+      QB[i] <= #(T_CLKQ) ~decide(BL[i], BLB[i]);
+    end
+  end
+
+  // replica column: RBL discharges after WLE rises (precharge released), restored by RBL_PRE_N low
+  always @(posedge WLE) if (RBL_PRE_N === 1'b1) RSAE <= #(T_RSAE) 1'b1;
+  always @(negedge RBL_PRE_N) RSAE <= #(T_RSAE_PRE) 1'b0;
+
+  // trim enables: no function here; both sides enabled on one sense amp is not a code trim_reg.v makes
+  always @(ENP_N or ENN_N) begin
+    for (i = 0; i < COLS; i = i + 1)
+      if (ENP_N[i * BITS +: BITS] != {{BITS{{1'b1}}}} && ENN_N[i * BITS +: BITS] != {{BITS{{1'b1}}}})
+        $display("WARNING %m: sense amp %0d trim enables on both sides (ENP_N=%b ENN_N=%b) at %0t", i,
+                 ENP_N[i * BITS +: BITS], ENN_N[i * BITS +: BITS], $time);
+  end
+endmodule
+/* verilator lint_on UNUSEDPARAM */
+/* verilator lint_on UNUSEDSIGNAL */
+"""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(src)
+    return out
+
+
+# ---------------------------------------------------------------- transistor-level vectors
+
+T_CLK = 10e-9
+T_IN = 0.5e-9
+T_SLEW = 100e-12
+T_EDGE = 50e-12
+SEQUENCE_MV = (50, -50, 20, -20, 20, 50, -10, -100, 100, 10, -20, -20, 5, -5)
+
+VEC_DECK = """* fast_strobe.views.verilog: sense amp (schematic, trim code 0) on a sequence of input differences
+{{ header }}
+{{ dut }}
+VDD vdd 0 {{ vdd }}
+VCLK clk 0 pulse(0 {{ vdd }} {{ t_half }} {{ t_edge }} {{ t_edge }} {{ t_half - t_edge }} {{ t_clk }})
+VINP inp 0 PWL({{ pwl_p }})
+VINN inn 0 PWL({{ pwl_n }})
+XSA vdd 0 clk inp inn q qb outp outn dip din {{ name }}
+XLQP ql q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1 mult=1
+XLQN ql q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1
+XLBP qbl qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1 mult=1
+XLBN qbl qb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1
+.save v(clk) v(q) v(qb) v(inp) v(inn)
+.control
+tran 10p {{ t_stop }}
+write out.raw
+.endc
+.end
+"""
+
+
+def transistor_vectors(out: Path, corner: str = "tt", seq_mv: tuple[float, ...] = SEQUENCE_MV) -> Path:
+    """Run the schematic sense amp (+ trim bank at code 0) at `corner` on the input differences `seq_mv`
+    (one per 100 MHz cycle, INP - INN around bench.vcm, set 0.5 ns into each reset phase) and write the
+    expected vectors, one line per cycle: `<sign> <Q before SAE falls> <QB then> <Q just before the next
+    SAE rise>` as 0/1 (sign = 1 when INP > INN). Raises if Q or QB is not at a logic level."""
+    c = pdk.corner(corner)
+    vcm, vdd = sa_bench.vcm(corner), c.vdd
+    pp, pn = [], []
+    for k, mv in enumerate(seq_mv):
+        t = k * T_CLK + T_IN
+        prev = seq_mv[k - 1] * 1e-3 if k else 0.0
+        for tt, dv in ((t, prev), (t + T_SLEW, mv * 1e-3)):
+            pp.append(f"{tt:.6e} {vcm + dv / 2:.6f}")
+            pn.append(f"{tt:.6e} {vcm - dv / 2:.6f}")
+    dut = trim_netlist.trimmed_dut(0, corner)
+    t_stop = (len(seq_mv) + 0.5) * T_CLK
+    deck = sim.render_string(VEC_DECK, header=sim.header(corner), dut=dut, name=sa_bench.dut_name(dut), vdd=vdd,
+                             t_half=T_CLK / 2, t_edge=T_EDGE, t_clk=T_CLK, pwl_p=" ".join(pp), pwl_n=" ".join(pn),
+                             t_stop=t_stop)
+    res = sim.run(deck, f"views_vectors_{corner}", pdk.BUILD / "sim" / f"views_vectors_{corner}")
+    w = res.waves("time", "v(q)", "v(qb)")
+    t = w["time"]
+
+    def bit(node: str, at: float) -> int:
+        v = float(np.interp(at, t, w[node]))
+        if 0.2 * vdd < v < 0.8 * vdd:
+            raise sim.SimulationError(res.deck, f"{node} at {at:.3e} s is {v:.3f} V: not a logic level")
+        return int(v > vdd / 2)
+
+    lines = []
+    for k, mv in enumerate(seq_mv):
+        t_end = (k + 1) * T_CLK - 0.1e-9           # end of compare, before SAE falls
+        t_hold = (k + 1) * T_CLK + T_CLK / 2 - 0.1e-9  # end of the following reset
+        lines.append(f"{int(mv > 0)} {bit('v(q)', t_end)} {bit('v(qb)', t_end)} {bit('v(q)', t_hold)}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out

@@ -1,0 +1,124 @@
+"""Level 7: the macro's views (fast_strobe.views): LEF read by OpenROAD, Liberty read by OpenSTA with a path
+through the macro, behavioural Verilog compiled by Icarus and Verilator, and the behavioural model against
+the transistor-level sense amp on the same stimulus."""
+import shutil
+import subprocess
+
+import pytest
+
+from fast_strobe import pdk
+from fast_strobe.views import lef, liberty, verilog
+
+RTL_TESTS = pdk.REPO / "rtl" / "tests"
+SA_PINS = {"VDD": "INOUT", "VSS": "INOUT", "CLK": "INPUT", "INP": "INPUT", "INN": "INPUT", "Q": "OUTPUT",
+           "QB": "OUTPUT", "OUTP": "OUTPUT", "OUTN": "OUTPUT", "DIP": "INOUT", "DIN": "INOUT"}
+TRIM_PINS = {"VDD": "INOUT", "DIP": "INOUT", "DIN": "INOUT",
+             **{f"EN{s}_N{i}": "INPUT" for s in "PN" for i in range(4)}}
+needs = lambda tool: pytest.mark.skipif(not shutil.which(tool), reason=f"{tool} missing")  # noqa: E731
+
+
+def _trim_gds():
+    gds = pdk.BUILD / "trim_layout" / "fs_trim_bank.gds"
+    if not gds.exists():
+        subprocess.run([str(pdk.REPO / ".venv/bin/python"), "-m", "fast_strobe.blocks.trim.layout", "--out",
+                        str(gds.parent)], check=True, cwd=pdk.REPO)
+    return gds
+
+
+@needs("openroad")
+def test_lef_openroad(tmp_path):
+    sa_gds = pdk.BUILD / "sense_amp" / "fs_sense_amp.gds"
+    if not sa_gds.exists():
+        pytest.skip("build/sense_amp/fs_sense_amp.gds missing (make)")
+    a = lef.write_lef(sa_gds, "fs_sense_amp", SA_PINS, tmp_path / "fs_sense_amp.lef")
+    b = lef.write_lef(_trim_gds(), "fs_trim_bank", TRIM_PINS, tmp_path / "fs_trim_bank.lef")
+    text = a.read_text()
+    assert "SIZE 5.460 BY 43.630" in text and text.count("  PIN ") == len(SA_PINS) and "OBS" in text
+    assert "USE POWER" in text and "USE GROUND" in text
+    log = lef.check_openroad([a, b], tmp_path / "or")
+    assert "MASTER fs_sense_amp 5460 43630 11" in log, log
+    assert "MASTER fs_trim_bank" in log, log
+
+
+def test_lef_missing_label_refused(tmp_path):
+    sa_gds = pdk.BUILD / "sense_amp" / "fs_sense_amp.gds"
+    if not sa_gds.exists():
+        pytest.skip("build/sense_amp/fs_sense_amp.gds missing (make)")
+    with pytest.raises(ValueError, match="NOPE"):
+        lef.write_lef(sa_gds, "fs_sense_amp", {**SA_PINS, "NOPE": "INPUT"}, tmp_path / "x.lef")
+
+
+@needs("sta")
+def test_liberty_tt_sta(tmp_path):
+    """tt, 4 sense amps, 16 rows: ~20 s on 2 cores (19 decks)."""
+    cols = 4
+    d = liberty.characterize("tt", cols, 16, tmp_path)
+    m = liberty.middle(d)
+    assert 0.2 < m["sae_q_rise"] < 10 and 0.2 < m["sae_q_fall"] < 10, m
+    assert 0 < m["wle_rsae"] < 5 and m["energy_pj"] > 0, m
+    assert m["c_sae_rise"] == pytest.approx(cols * m["c_sae_per_sa_rise"])
+    for k in ("c_sae_per_sa_rise", "c_bl", "c_blb", "c_wle", "c_rbl_pre_n"):
+        assert 1e-4 < m[k] < 0.5, (k, m[k])  # pF
+    # delay grows with load, monotonic along every row of the table
+    for row in d["arcs"]["Q"]["cell_rise"]:
+        assert row == sorted(row)
+    lib = liberty.write_liberty(d, "fs_periphery_16x4", tmp_path / "fs_periphery_16x4_tt.lib")
+    text = lib.read_text()
+    assert "fs_periphery_16x4_tt" in text and "time_unit : \"1ns\"" in text and "temperature : 27" in text
+    log = liberty.check_sta(lib, "fs_periphery_16x4", cols, tmp_path / "sta")
+    assert "u_mac/SAE (fs_periphery_16x4)" in log and "u_mac/Q[0] (fs_periphery_16x4)" in log, log
+    assert "u_mac/RSAE (fs_periphery_16x4)" in log, log
+
+
+@needs("iverilog")
+@needs("verilator")
+@pytest.mark.parametrize("cols", [1, 8])
+def test_verilog_compiles(cols, tmp_path):
+    cell = f"fs_periphery_64x{cols}"
+    v = verilog.write_verilog(64, cols, cell, tmp_path / f"{cell}.v")  # Verilator: file named as the module
+    r = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "m.vvp"), str(v)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(["verilator", "--lint-only", "-Wall", str(v)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+
+
+def _run_tb(model, vectors, tmp_path, cell):
+    out = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", f"-DMODEL={cell}", "-o", str(out), str(model),
+                    str(RTL_TESTS / "tb_periphery_model.v")], check=True, capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(out), f"+vectors={vectors}"], capture_output=True, text=True)
+
+
+@needs("iverilog")
+def test_verilog_matches_transistor(tmp_path):
+    """Schematic sense amp at tt on +-50/20/10/5/100 mV (14 cycles, ~5 s of ngspice): the model, driven with
+    the signs, gives the same Q/QB after each SAE edge and holds Q through reset; it warns on a two-sided
+    trim code; an inverted model fails."""
+    vec = verilog.transistor_vectors(tmp_path / "vectors.txt", "tt")
+    lines = vec.read_text().split()
+    assert len(lines) == 4 * len(verilog.SEQUENCE_MV)
+    cell = "fs_periphery_64x2"
+    model = verilog.write_verilog(64, 2, cell, tmp_path / f"{cell}.v")
+    r = _run_tb(model, vec, tmp_path, cell)
+    assert "PASS tb_periphery_model 14 vectors" in r.stdout and "FAIL" not in r.stdout, r.stdout + r.stderr
+    assert "sense amp 1 trim enables on both sides" in r.stdout and "sense amp 0 trim" not in r.stdout, r.stdout
+    bad = model.read_text().replace("? bl : 1'bx", "? ~bl : 1'bx")
+    assert bad != model.read_text()
+    model.write_text(bad)
+    r = _run_tb(model, vec, tmp_path, cell)
+    assert "PASS" not in r.stdout and "FAIL" in r.stdout, "testbench did not catch an inverted model"
+
+
+@pytest.mark.slow
+@needs("sta")
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_liberty_corners_sta(corner, tmp_path):
+    """ss and ff at the default-size macro (8 sense amps, 64 rows): ~30-40 s each on 2 cores."""
+    d = liberty.characterize(corner, 8, 64, tmp_path)
+    c = pdk.corner(corner)
+    cell = "fs_periphery_64x8"
+    lib = liberty.write_liberty(d, cell, tmp_path / f"{cell}_{corner}.lib")
+    text = lib.read_text()
+    assert f"temperature : {c.temp:g}" in text and f"voltage : {c.vdd:g}" in text
+    log = liberty.check_sta(lib, cell, 8, tmp_path / "sta")
+    assert f"u_mac/Q[0] ({cell})" in log, log
