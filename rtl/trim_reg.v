@@ -4,7 +4,8 @@
 // Reset gives the neutral offset code (sign 0, magnitude 0) and the middle replica code 3'b100.
 // The offset trim bank (fs_trim_bank) takes active-low enables per drain node: sign 0 puts the
 // magnitude on Di+ (en_p_n), sign 1 on Di- (en_n_n); the other side's bank stays off. Decoding
-// here, in the register's logic, keeps the analog bank to one PMOS varactor per unit.
+// here, in the register's logic, keeps the analog bank free of logic: varactors only. en_p / en_n are the
+// complements the bank's other half needs.
 module trim_reg (
     input  wire       sclk,
     input  wire       rst_n,
@@ -15,10 +16,15 @@ module trim_reg (
     output reg  [2:0] rep,
     output wire       sdo,
     output wire [3:0] en_p_n,
-    output wire [3:0] en_n_n
+    output wire [3:0] en_n_n,
+    output wire [3:0] en_p,
+    output wire [3:0] en_n
 );
     assign en_p_n = ~(os_mag & {4{~os_sign}});
     assign en_n_n = ~(os_mag & {4{os_sign}});
+    // complements: the bank is complementary (every pair has a device on in either state)
+    assign en_p = ~en_p_n;
+    assign en_n = ~en_n_n;
     reg [7:0] shift;
     assign sdo = shift[7];
 

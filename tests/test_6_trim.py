@@ -5,7 +5,7 @@ import re
 import pytest
 
 from fast_strobe.blocks.trim import layout, netlist
-from fast_strobe.blocks.trim.params import TrimParams, enables
+from fast_strobe.blocks.trim.params import TrimParams, enables, levels
 
 
 def test_enables_follow_the_register_decode():
@@ -16,13 +16,31 @@ def test_enables_follow_the_register_decode():
         enables(16)
 
 
-def test_bank_is_binary_weighted_varactors():
-    text = netlist.subckt(TrimParams())
-    units = {(m.group(1), int(m.group(2))): int(m.group(3))
-             for m in re.finditer(r"^XT([PN])(\d) DI\1 EN\1_N\2 DI\1 VDD \S+ .* m=(\d+) mult=\3$", text, re.M)}
-    assert units == {(s, i): 2 ** i for s in "PN" for i in range(4)}
+def test_bank_is_complementary_with_binary_length_differences():
+    """Every enable net gates one varactor on each node; per pair the long device sits on the sign's node
+    when selected (EN<s>_N) and on the other node when not (EN<s>); lengths differ by a binary series."""
+    p = TrimParams()
+    text = netlist.subckt(p)
+    dev = re.findall(r"^X(\w+) (DI[PN]) (EN\w+) \2 VDD \S+ w=(\S+) l=(\S+) m=1 mult=1$", text, re.M)
+    assert len(dev) == 32
+    by_gate = {}
+    for _, node, gate, w, l in dev:
+        by_gate.setdefault(gate, {})[node] = float(l)
+    assert len(by_gate) == 16 and all(set(v) == {"DIP", "DIN"} for v in by_gate.values())
+    for i in range(4):
+        for s, o in (("P", "N"), ("N", "P")):
+            assert by_gate[f"EN{s}_N{i}"] == {f"DI{s}": p.l_big(i), f"DI{o}": p.l_u}
+            assert by_gate[f"EN{s}{i}"] == {f"DI{s}": p.l_u, f"DI{o}": p.l_big(i)}
+    d = [p.l_big(i) - p.l_u for i in range(4)]
+    assert all(1.8 < d[i + 1] / d[i] < 2.3 for i in range(3))     # binary (with the measured correction)
+    # each node carries one device of every pair in any state: the same total gate length for every code
+    for code in (-15, -6, 0, 1, 9, 15):
+        lv = levels(code)
+        on = {n: sum(l for gate, v in by_gate.items() if lv[gate] == 0 for node, l in v.items() if node == n)
+              for n in ("DIP", "DIN")}
+        assert abs(on["DIP"] + on["DIN"] - 8 * (p.l_u + sum(p.l_big(i) for i in range(4)) / 4)) < 1e-9
     dead = netlist.subckt(TrimParams(fault_dead_bit=0))
-    assert "XTP0" not in dead and "XTP1" in dead
+    assert "XTP0 " not in dead and "XTP1 " in dead
 
 
 def test_layout_is_clean_and_the_bridge_is_caught(tmp_path):

@@ -5,14 +5,14 @@ module tb_trim_reg;
     wire os_sign, sdo;
     wire [3:0] os_mag;
     wire [2:0] rep;
-    wire [3:0] en_p_n, en_n_n;
+    wire [3:0] en_p_n, en_n_n, en_p, en_n;
     integer errors = 0, i, code;
     // the last loaded value: outputs must keep it while a new word shifts in
     reg [3:0] prev_mag = 0;
     reg [2:0] prev_rep = 3'b100;
     reg [7:0] code_last = 8'b0000_0100;
     trim_reg dut(.sclk(sclk), .rst_n(rst_n), .load(load), .sdi(sdi), .os_sign(os_sign), .os_mag(os_mag),
-                 .rep(rep), .sdo(sdo), .en_p_n(en_p_n), .en_n_n(en_n_n));
+                 .rep(rep), .sdo(sdo), .en_p_n(en_p_n), .en_n_n(en_n_n), .en_p(en_p), .en_n(en_n));
 
     task check(input s, input [3:0] m, input [2:0] r, input [8*24-1:0] what);
         if ({os_sign, os_mag, rep} !== {s, m, r}) begin
@@ -22,6 +22,10 @@ module tb_trim_reg;
         // the bank enables: active low, magnitude on the side the sign selects, the other side all off
         if (en_p_n !== (s ? 4'b1111 : ~m) || en_n_n !== (s ? ~m : 4'b1111)) begin
             $display("FAIL %0s: enables p %b n %b for sign %b mag %b", what, en_p_n, en_n_n, s, m);
+            errors = errors + 1;
+        end
+        if (en_p !== ~en_p_n || en_n !== ~en_n_n) begin
+            $display("FAIL %0s: complements p %b/%b n %b/%b", what, en_p, en_p_n, en_n, en_n_n);
             errors = errors + 1;
         end
     endtask

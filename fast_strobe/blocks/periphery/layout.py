@@ -20,7 +20,7 @@ Floorplan (x: columns left to right; y: bottom to top):
 Routing: each sense amp's DIP/DIN reach down on met3 (from a DIP/DIN met3 shape, or a via stack on a
 DIP/DIN met2/met1 shape, found clear of other nets) to a via stack (via2 + via1) on its trim bank's DIP/DIN
 met1 strip. Pins: VDD (met3 strap), VSS, SAE (met3 rails), BL_i, BLB_i, Q_i, QB_i (met2), ENP_N_i_b,
-ENN_N_i_b (met1, on the trim bank's enable pads); names in netlist.py.
+ENN_N_i_b, ENP_i_b, ENN_i_b (met1, on the trim bank's enable pads); names in netlist.py.
 
 Sign-off (build): Magic drc(full) and KLayout sky130A_mr.drc (feol, beol, offgrid) on the tile, netgen LVS
 of the hierarchical extraction against netlist.subckt (leaf cells compared first, then the tile; no cell
@@ -248,7 +248,7 @@ def generate(cols: int, out: Path, sa: SenseAmpParams | None = None, tp: TrimPar
     # ---- leaves, from their own generators ----------------------------------------------------------
     cv_sa, _ = sa_layout.build(sa)
     magic.run(sa_layout.tcl(cv_sa, SA), out, "leaf_sense_amp")
-    magic.run(tcl(trim_layout.bank(tp), TRIM, trim_layout.ports(tp)), out, "leaf_trim")
+    magic.run(tcl(trim_layout.bank(tp), TRIM, trim_layout.ports(tp.bits)), out, "leaf_trim")
     L_sa, L_tr = Leaf.read(out / f"{SA}.mag"), Leaf.read(out / f"{TRIM}.mag")
     sb, tb = L_sa.bbox, L_tr.bbox
     P = sb[2] - sb[0]
@@ -366,13 +366,12 @@ def generate(cols: int, out: Path, sa: SenseAmpParams | None = None, tp: TrimPar
     # ENP/ENN pins on the trim banks' enable pads
     for i in range(cols):
         tx, ty, _ = tr_org[i]
-        for b in range(tp.bits):
-            for side in ("P", "N"):
-                lab = L_tr.label(f"EN{side}_N{b}")
-                x1, y1, x2, y2 = lab.rect
-                cv.r("metal1", um(tx + x1), um(ty + y1), um(tx + x2), um(ty + y2))
-                cv.label(f"EN{side}_N_{i}_{b}", "metal1", um(tx + (x1 + x2) // 2), um(ty + (y1 + y2) // 2),
-                         half=(x2 - x1) * 0.0025)
+        for en in trim_layout.ports(tp.bits)[3:]:          # ENP_N<b> ENN_N<b> ENP<b> ENN<b>
+            lab = L_tr.label(en)
+            x1, y1, x2, y2 = lab.rect
+            cv.r("metal1", um(tx + x1), um(ty + y1), um(tx + x2), um(ty + y2))
+            cv.label(f"{en[:-1]}_{i}_{en[-1]}", "metal1", um(tx + (x1 + x2) // 2), um(ty + (y1 + y2) // 2),
+                     half=(x2 - x1) * 0.0025)
     # ---- the tile cell: uses + routing ----------------------------------------------------------------
     uses = [(L_sa, f"sa_{i}", sa_x[i], sa_y) for i in range(cols)]
     uses += [(L_tr, f"trim_{i}", tr_org[i][0], tr_org[i][1]) for i in range(cols)]

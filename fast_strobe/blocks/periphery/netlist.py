@@ -6,13 +6,14 @@ amps' OUTP/OUTN internal (OUTP_i / OUTN_i), every CLK on the shared pin SAE, VDD
 Pin names (SPICE-safe, no brackets; i = column, b = trim bit, LSB 0):
     VDD VSS SAE, then per column  BL_i (= sense-amp INP)  BLB_i (= INN)  Q_i  QB_i
     ENP_N_i_b (trim bank's ENP_N<b>, active low, Di+ side)  ENN_N_i_b (ENN_N<b>, Di- side)
+    ENP_i_b, ENN_i_b (their complements, ENP<b> / ENN<b>)
 e.g. BL_3, ENP_N_3_2 = column 3's ENP_N2. Subcircuit name: fs_periphery_c<C>."""
 from __future__ import annotations
 
 from ..sense_amp import netlist as sa_netlist
 from ..sense_amp.params import SenseAmpParams
 from ..trim import netlist as trim_netlist
-from ..trim.params import TrimParams, default as trim_default
+from ..trim.params import TrimParams, default as trim_default, ports as trim_ports
 
 
 def name(cols: int) -> str:
@@ -21,7 +22,8 @@ def name(cols: int) -> str:
 
 def column_pins(i: int, bits: int = 4) -> list[str]:
     return ([f"BL_{i}", f"BLB_{i}", f"Q_{i}", f"QB_{i}"] + [f"ENP_N_{i}_{b}" for b in range(bits)]
-            + [f"ENN_N_{i}_{b}" for b in range(bits)])
+            + [f"ENN_N_{i}_{b}" for b in range(bits)] + [f"ENP_{i}_{b}" for b in range(bits)]
+            + [f"ENN_{i}_{b}" for b in range(bits)])
 
 
 def ports(cols: int, bits: int = 4) -> list[str]:
@@ -46,8 +48,9 @@ def top(cols: int, tp: TrimParams | None = None) -> str:
              f".subckt {name(cols)} " + " ".join(ps)]
     for i in range(cols):
         lines.append(f"XSA{i} VDD VSS SAE BL_{i} BLB_{i} Q_{i} QB_{i} OUTP_{i} OUTN_{i} DIP_{i} DIN_{i} {sa_netlist.NAME}")
-        lines.append(f"XTRIM{i} VDD DIP_{i} DIN_{i} " + " ".join(f"ENP_N_{i}_{b}" for b in range(tp.bits)) + " "
-                     + " ".join(f"ENN_N_{i}_{b}" for b in range(tp.bits)) + f" {trim_netlist.NAME}")
+        # trim-bank ports VDD DIP DIN ENP_N<b> ENN_N<b> ENP<b> ENN<b> (trim.params.ports)
+        nets = [f"{p[:-1]}_{i}_{p[-1]}" for p in trim_ports(tp.bits)[3:]]   # ENP_N2 -> ENP_N_<i>_2
+        lines.append(f"XTRIM{i} VDD DIP_{i} DIN_{i} " + " ".join(nets) + f" {trim_netlist.NAME}")
     lines.append(f".ends {name(cols)}")
     return "\n".join(lines) + "\n"
 

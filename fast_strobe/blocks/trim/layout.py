@@ -1,17 +1,19 @@
 """Trim-bank layout generator (Python -> Magic Tcl): fs_trim_bank drawn to the regular sky130 rules.
 
-Two rows of PMOS varactors in one n-well, Di+ row on top, Di- row mirrored below, an n+ tap strip (VDD)
-between them. A row is one p+ diffusion with 2**bits - 1 gate fingers at contacted pitch; every
-diffusion contact is the drain node (li strip + met1 strip, pin DIP / DIN), so each finger is a
-varactor with source = drain = Di. Fingers are grouped by bit, MSB first (8, 4, 2, 1 at 4 bits): a
-group's fingers are tied by a poly bar beyond the diffusion and contacted once (poly -> li -> met1 pad,
-pin ENP_N<i> / ENN_N<i>). Identical fingers make the binary weights (matching by construction).
+The bank (trim_bank.sp.j2) is 32 PMOS varactors: for every enable net one device on Di+ and one on Di-,
+of different lengths. Each enable is therefore one poly COLUMN crossing two diffusion rows, its gate
+drawn at one length over one row and at the other length over the other row; the column narrows to a
+0.15 um connector between the rows, where it is contacted (poly -> li -> met1 pad, the enable's pin).
+Two such pair rows, stacked with the Di- rows facing an n+ tap strip (VDD):
 
-    y  ^   ENP_N3   ENP_N2  ENP_N1 ENP_N0      met1 pads on the poly bars
-       |   ||||||||  ||||   ||     |           fingers over the Di+ diffusion (met1 strip DIP)
-       |   ==========  VDD n+ tap  =========   (met1 strip VDD)
-       |   ||||||||  ||||   ||     |           fingers over the Di- diffusion (met1 strip DIN)
-       |   ENN_N3   ENN_N2  ENN_N1 ENN_N0
+    y ^  Di+ row    | ENP_N3 ENP3 ENP_N2 ENP2 ENP_N1 ENP1 ENP_N0 ENP0 columns (pair row A)
+      |  Di- row    |
+      |  VDD n+ tap
+      |  Di- row    | ENN_N3 ENN3 ... ENN0 columns (pair row B)
+      |  Di+ row    |
+Every diffusion contact is its row's node (li strip + met1 strip); the two Di+ rows meet on a met2 strap
+met1 strap left of the diffusion, the two Di- rows on one right of it (pins DIP / DIN on row A's met1
+strips). No met2 or above: the tile runs bit lines over the bank.
 
 Planted fault (generator option): `short_rows` draws a met1 bridge from DIP to DIN (LVS must fail).
 
@@ -21,100 +23,142 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
 import sys
 import time
 from dataclasses import asdict
 from pathlib import Path
 
-from ...layout.tile import Canvas, tcl
+from ...layout.tile import Canvas, snap, tcl
 from . import netlist
-from .params import TrimParams, default
+from .params import TrimParams, default, ports
 
 CELL = netlist.NAME
 LICON = 0.17
 GATE_LICON = 0.055     # licon.11
 DIFF_END = 0.06        # licon.5c
 ENDCAP = 0.13          # poly.8
-BAR_GAP = 0.08         # poly bar beyond the endcap: poly.4 (0.075) to the diffusion
+POLY_SP = 0.21         # poly.2
 POLY_W = 0.15
-PC_ENC = 0.05          # licon.8
-PC_ENC1 = 0.08         # licon.8a
+PAD = (0.27, 0.33)     # poly pad over a poly contact (licon.8 / licon.8a)
 LI_W = 0.17
 LI_ENC1 = 0.08         # li.5
 M1_PAD = (0.29, 0.32)
+M1_STRIP = 0.29
+STRAP_W = 0.29       # met1 straps joining the rows of one node
+STRAP_OUT = 0.16     # strap to the diffusion edge (met1.2 0.14 to the other rows' strips)
+ROWS_GAP = 0.50      # between the two pair rows: endcaps 0.13 + poly.2 0.21 (diffusions of the same node)
 TAP_H = 0.29
-ROW_TAP = 0.40         # pdiff row to the n+ tap strip (difftap.3 0.27 and the implants' 0.125 each)
+ROW_TAP = 0.40         # diffusion row to the n+ tap strip. The outer (Di-) rows couple more to VDD than
+                       # the inner (Di+) rows: 1.21 vs 0.44 fF extracted (1.00 um here gave 0.98 vs 0.44);
+                       # the trim takes up the systematic offset that leaves (measured on the extracted bank)
 NW_ENC = 0.18          # nwell.5a over pdiff / tap
 
 
-def ports(p: TrimParams) -> list[str]:
-    return (["VDD", "DIP", "DIN"] + [f"ENP_N{i}" for i in range(p.bits)] + [f"ENN_N{i}" for i in range(p.bits)])
+def _left(x: float, L: float) -> float:
+    """Left edge of a gate of length L centred (to the grid) on x: both edges on the 5 nm grid."""
+    return snap(x - math.floor(L / 2 / 0.005 + 1e-9) * 0.005)
 
 
-def _row(p: TrimParams, side: str) -> tuple[Canvas, float]:
-    """One varactor row, diffusion on y [0, w_u], bars and pads above it. Returns (canvas, width)."""
-    cv = Canvas()
-    pitch = LICON + 2 * GATE_LICON + p.l_u
-    n = 2 ** p.bits - 1
-    x0 = DIFF_END + LICON / 2                       # first contact centre
-    xs = [x0 + k * pitch for k in range(n + 1)]     # contact centres
-    width = xs[-1] + LICON / 2 + DIFF_END
-    w = p.w_u
-    cv.r("pdiff", 0, 0, width, w)
-    for x in xs:
-        cv.sq("pdiffc", x, w / 2, LICON)
-    cv.r("locali", xs[0] - LICON / 2 - LI_ENC1, w / 2 - LI_W / 2, xs[-1] + LICON / 2 + LI_ENC1, w / 2 + LI_W / 2)
-    for x in xs[:: max(1, len(xs) // 4)] + [xs[-1]]:
-        cv.sq("viali", x, w / 2, LICON)
-    cv.r("metal1", xs[0] - 0.115, w / 2 - 0.145, xs[-1] + 0.115, w / 2 + 0.145)
-    cv.label(f"DI{side}", "metal1", xs[len(xs) // 2], w / 2)
-    bar_lo = w + ENDCAP + BAR_GAP
-    bar_hi = bar_lo + POLY_W
-    k = 0
-    for b in reversed(range(p.bits)):              # MSB first
-        g = [xs[k + j] + LICON / 2 + GATE_LICON for j in range(2 ** b)]   # finger left edges
-        k += 2 ** b
-        if b == p.fault_dead_bit:
+def columns(p: TrimParams, side: str) -> list[tuple[str, float, float]]:
+    """(enable net, gate length over the Di<side> row, gate length over the other row), MSB first."""
+    out = []
+    for i in reversed(range(p.bits)):
+        if i == p.fault_dead_bit:
             continue
-        for gx in g:
-            cv.r("poly", gx, -ENDCAP, gx + p.l_u, bar_hi)
-        cv.r("poly", g[0], bar_lo, g[-1] + p.l_u, bar_hi)
-        cx = 0.5 * (g[0] + g[-1] + p.l_u)
-        yc = bar_hi + LICON / 2 + PC_ENC
-        cv.r("poly", cx - LICON / 2 - PC_ENC, yc - LICON / 2 - PC_ENC1, cx + LICON / 2 + PC_ENC, yc + LICON / 2 + PC_ENC1)
-        cv.sq("polycont", cx, yc, LICON)
-        cv.r("locali", cx - LI_W / 2, yc - LICON / 2 - LI_ENC1, cx + LI_W / 2, yc + LICON / 2 + LI_ENC1)
-        cv.sq("viali", cx, yc, LICON)
-        cv.r("metal1", cx - M1_PAD[0] / 2, yc - M1_PAD[1] / 2, cx + M1_PAD[0] / 2, yc + M1_PAD[1] / 2)
-        cv.label(f"EN{side}_N{b}", "metal1", cx, yc)
-    return cv, width
+        out += [(f"EN{side}_N{i}", p.l_big(i), p.l_u), (f"EN{side}{i}", p.l_u, p.l_big(i))]
+    return out
+
+
+def pair_row(p: TrimParams, side: str, near: str, far: str) -> tuple[Canvas, float, float]:
+    """Pair row of side `side`'s enables: diffusion of node `near` on y [0, W] (gates at the 'other' length
+    when near is not Di<side>), of node `far` on top. Returns (canvas, width, height)."""
+    cv = Canvas()
+    W = p.w_u
+    cols = columns(p, side)
+    # gate lengths: bottom (near) row and top (far) row
+    own = f"DI{side}"
+    lb = [lo if near == own else lx for _, lo, lx in cols]
+    lt = [lo if far == own else lx for _, lo, lx in cols]
+    # column centres: contacted gaps on both rows; narrow connectors and staggered pads in the middle
+    xs = [snap(DIFF_END + LICON + GATE_LICON + max(lb[0], lt[0]) / 2 + 0.005)]
+    for k in range(1, len(cols)):
+        gap = max((lb[k - 1] + lb[k]) / 2, (lt[k - 1] + lt[k]) / 2) + LICON + 2 * GATE_LICON
+        xs.append(snap(xs[-1] + gap + 0.01))     # + 2 grid steps: room to put every contact on the grid
+    width = snap(xs[-1] + max(lb[-1], lt[-1]) / 2 + GATE_LICON + LICON + DIFF_END)
+    y_pad1 = snap(W + ENDCAP + POLY_SP + PAD[1] / 2)
+    y_pad2 = snap(y_pad1 + PAD[1] + POLY_SP)
+    y_top = snap(y_pad2 + PAD[1] / 2 + POLY_SP + ENDCAP)        # far row's bottom edge
+    height = snap(y_top + W)
+    for y0, ls, net in ((0.0, lb, near), (y_top, lt, far)):
+        cv.r("pdiff", 0, y0, width, y0 + W)
+        # contacts in every gap and at both ends
+        edges = [(_left(xs[k], ls[k]), snap(_left(xs[k], ls[k]) + ls[k])) for k in range(len(cols))]
+        cxs = [snap(edges[0][0] - GATE_LICON - LICON / 2 - 0.0025)]
+        cxs += [snap((edges[k][1] + edges[k + 1][0]) / 2 - 0.0025) for k in range(len(cols) - 1)]
+        cxs.append(snap(edges[-1][1] + GATE_LICON + LICON / 2 + 0.0025))
+        cxs = [c + (0.005 if round(c / 0.005) % 1 else 0) for c in cxs]
+        yc = y0 + W / 2
+        for x in cxs:
+            cv.sq("pdiffc", x, yc, LICON)
+            cv.sq("viali", x, yc, LICON)
+        cv.r("locali", cxs[0] - LICON / 2 - LI_ENC1, yc - LI_W / 2, cxs[-1] + LICON / 2 + LI_ENC1, yc + LI_W / 2)
+        cv.r("metal1", cxs[0] - 0.115, yc - M1_STRIP / 2, cxs[-1] + 0.115, yc + M1_STRIP / 2)
+    for k, (en, _, _) in enumerate(cols):
+        x = xs[k]
+        cv.r("poly", _left(x, lb[k]), -ENDCAP, _left(x, lb[k]) + lb[k], W + ENDCAP)                 # near-row gate
+        cv.r("poly", _left(x, lt[k]), y_top - ENDCAP, _left(x, lt[k]) + lt[k], height + ENDCAP)     # far-row gate
+        cv.r("poly", _left(x, POLY_W), W, _left(x, POLY_W) + POLY_W, y_top)                          # connector
+        yp = y_pad1 if k % 2 == 0 else y_pad2
+        cv.r("poly", x - PAD[0] / 2, yp - PAD[1] / 2, x + PAD[0] / 2, yp + PAD[1] / 2)
+        cv.sq("polycont", x, yp, LICON)
+        cv.r("locali", x - LI_W / 2, yp - LICON / 2 - LI_ENC1, x + LI_W / 2, yp + LICON / 2 + LI_ENC1)
+        cv.sq("viali", x, yp, LICON)
+        cv.r("metal1", x - M1_PAD[0] / 2, yp - M1_PAD[1] / 2, x + M1_PAD[0] / 2, yp + M1_PAD[1] / 2)
+        cv.label(en, "metal1", x, yp)
+    return cv, width, height
 
 
 def bank(p: TrimParams | None = None, short_rows: bool = False) -> Canvas:
     p = p or default()
-    top, width = _row(p, "P")
-    bot, _ = _row(p, "N")
+    a, wa, ha = pair_row(p, "P", "DIN", "DIP")      # row A: Di- at the bottom, Di+ on top
+    b, wb, hb = pair_row(p, "N", "DIP", "DIN")      # row B: Di+ at the bottom (facing A's Di+), Di- on top
+    width = max(wa, wb)
+    W = p.w_u
     cv = Canvas()
-    yt = TAP_H / 2 + ROW_TAP                        # Di+ diffusion bottom; tap strip centred on y = 0
-    cv.place(top, 0, yt)
-    cv.place(bot, 0, -yt, my=True)
-    # n+ tap strip (VDD) between the rows
-    cv.r("nsubdiff", 0, -TAP_H / 2, width, TAP_H / 2)
-    xs = [0.3 + 0.5 * i for i in range(int((width - 0.6) / 0.5) + 1)]
-    for x in xs:
-        cv.sq("nsubdiffcont", x, 0, LICON)
-        cv.sq("viali", x, 0, LICON)
-    cv.r("locali", xs[0] - 0.165, -LI_W / 2, xs[-1] + 0.165, LI_W / 2)
-    cv.r("metal1", xs[0] - 0.115, -0.145, xs[-1] + 0.115, 0.145)
-    cv.label("VDD", "metal1", xs[len(xs) // 2], 0)
-    if short_rows:   # planted fault: DIP and DIN bridged on met1 at the left end, over the tap strip
-        cv.r("metal1", -0.6, -yt - p.w_u / 2, -0.3, yt + p.w_u / 2)
-        cv.r("metal1", -0.6, yt + p.w_u / 2 - 0.145, 0.2, yt + p.w_u / 2 + 0.145)
-        cv.r("metal1", -0.6, -yt - p.w_u / 2 - 0.145, 0.2, -yt - p.w_u / 2 + 0.145)
-    x1, y1, x2, y2 = cv.bbox()
-    ytop = yt + p.w_u
-    cv.r("nwell", -NW_ENC, -ytop - NW_ENC, width + NW_ENC, ytop + NW_ENC)
+    yb = ha + ROWS_GAP
+    cv.place(a, 0, 0)
+    cv.place(b, 0, yb)
+    # the two Di- rows (bottom, top) on a met1 strap right of the diffusion, the two Di+ rows (facing each
+    # other in the middle) on the mirror image of it left of the diffusion, over the same height: both
+    # nodes get the same wiring capacitance (a difference would be a systematic offset)
+    y_pa, y_pb = ha - W / 2, yb + W / 2
+    y_na, y_nb = W / 2, yb + hb - W / 2
+    x1, x2 = width + STRAP_OUT, width + STRAP_OUT + STRAP_W
+    cv.r("metal1", x1, y_na - M1_STRIP / 2, x2, y_nb + M1_STRIP / 2)
+    cv.r("metal1", -x2 + width, y_na - M1_STRIP / 2, -x1 + width, y_nb + M1_STRIP / 2)
+    for y in (y_na, y_nb):
+        cv.r("metal1", width - 0.3, y - M1_STRIP / 2, x2, y + M1_STRIP / 2)
+    for y in (y_pa, y_pb):
+        cv.r("metal1", -x2 + width, y - M1_STRIP / 2, 0.3, y + M1_STRIP / 2)
+    # pins on row A's strips (full width: the tile lands the sense amp's wires on them)
+    cv.label("DIP", "metal1", width / 2, y_pa)
+    cv.label("DIN", "metal1", width / 2, y_na)
+    # n+ tap strips (VDD) below and above, outside every Di strap; the n-well joins them
+    y_t = {"bot": -ROW_TAP - TAP_H / 2, "top": yb + hb + ROW_TAP + TAP_H / 2}
+    for k, yt in y_t.items():
+        cv.r("nsubdiff", 0, yt - TAP_H / 2, width, yt + TAP_H / 2)
+        txs = [0.3 + 0.5 * i for i in range(int((width - 0.6) / 0.5) + 1)]
+        for x in txs:
+            cv.sq("nsubdiffcont", x, yt, LICON)
+            cv.sq("viali", x, yt, LICON)
+        cv.r("locali", txs[0] - 0.165, yt - LI_W / 2, txs[-1] + 0.165, yt + LI_W / 2)
+        cv.r("metal1", txs[0] - 0.115, yt - 0.145, txs[-1] + 0.115, yt + 0.145)
+    cv.label("VDD", "metal1", width / 2, y_t["bot"])
+    if short_rows:   # planted fault: Di+ bar extended on met1 to the Di- strap
+        cv.r("metal1", width - x2, (y_pa + y_pb) / 2 - 0.07, x2, (y_pa + y_pb) / 2 + 0.07)
+    cv.r("nwell", -NW_ENC, y_t["bot"] - TAP_H / 2 - NW_ENC, width + NW_ENC, y_t["top"] + TAP_H / 2 + NW_ENC)
     return cv
 
 
@@ -132,7 +176,7 @@ def build(out: Path, p: TrimParams | None = None, short_rows: bool = False, jobs
     t0 = time.perf_counter()
     cv = bank(p, short_rows)
     gds = out / f"{CELL}.gds"
-    magic.run(tcl(cv, CELL, ports(p), gds=gds.name), out, "generate")
+    magic.run(tcl(cv, CELL, ports(p.bits), gds=gds.name), out, "generate")
     sch = out / "schematic.spice"
     sch.write_text(netlist.subckt(p))
     t_gen = time.perf_counter() - t0
