@@ -1,8 +1,11 @@
 """Level 7: the macro's views (fast_strobe.views): LEF read by OpenROAD, Liberty read by OpenSTA with a path
 through the macro, behavioural Verilog compiled by Icarus and Verilator, and the behavioural model against
 the transistor-level sense amp on the same stimulus."""
+import json
 import shutil
 import subprocess
+
+import gdstk
 
 import pytest
 
@@ -13,7 +16,7 @@ RTL_TESTS = pdk.REPO / "rtl" / "tests"
 SA_PINS = {"VDD": "INOUT", "VSS": "INOUT", "CLK": "INPUT", "INP": "INPUT", "INN": "INPUT", "Q": "OUTPUT",
            "QB": "OUTPUT", "OUTP": "OUTPUT", "OUTN": "OUTPUT", "DIP": "INOUT", "DIN": "INOUT"}
 TRIM_PINS = {"VDD": "INOUT", "DIP": "INOUT", "DIN": "INOUT",
-             **{f"EN{s}_N{i}": "INPUT" for s in "PN" for i in range(4)}}
+             **{f"EN{s}{n}{i}": "INPUT" for n in ("_N", "") for s in "PN" for i in range(4)}}
 needs = lambda tool: pytest.mark.skipif(not shutil.which(tool), reason=f"{tool} missing")  # noqa: E731
 
 
@@ -25,6 +28,22 @@ def _trim_gds():
     return gds
 
 
+def _tile_c2():
+    """The 2-column periphery tile (fast_strobe.blocks.periphery.layout, ~6 s), built if missing."""
+    out = pdk.BUILD / "periphery_c2"
+    if not (out / "fs_periphery_c2.gds").exists() or not (out / "summary.json").exists():
+        subprocess.run([str(pdk.REPO / ".venv/bin/python"), "-m", "fast_strobe.blocks.periphery.layout", "--cols", "2",
+                        "--out", str(out)], check=True, cwd=pdk.REPO, capture_output=True)
+    return out / "fs_periphery_c2.gds", json.loads((out / "summary.json").read_text())
+
+
+def _size(gds, cell):
+    lib = gdstk.read_gds(str(gds))
+    (x0, y0), (x1, y1) = next(c for c in lib.cells if c.name == cell).bounding_box()
+    k = lib.unit / 1e-6
+    return f"SIZE {(x1 - x0) * k:.3f} BY {(y1 - y0) * k:.3f}", round((x1 - x0) * k * 1000), round((y1 - y0) * k * 1000)
+
+
 @needs("openroad")
 def test_lef_openroad(tmp_path):
     sa_gds = pdk.BUILD / "sense_amp" / "fs_sense_amp.gds"
@@ -33,11 +52,42 @@ def test_lef_openroad(tmp_path):
     a = lef.write_lef(sa_gds, "fs_sense_amp", SA_PINS, tmp_path / "fs_sense_amp.lef")
     b = lef.write_lef(_trim_gds(), "fs_trim_bank", TRIM_PINS, tmp_path / "fs_trim_bank.lef")
     text = a.read_text()
-    assert "SIZE 5.460 BY 43.630" in text and text.count("  PIN ") == len(SA_PINS) and "OBS" in text
+    size, w, h = _size(sa_gds, "fs_sense_amp")  # the resized sense amp: SIZE from the GDS, not a constant
+    assert size in text and text.count("  PIN ") == len(SA_PINS) and "OBS" in text
     assert "USE POWER" in text and "USE GROUND" in text
+    assert b.read_text().count("  PIN ") == len(TRIM_PINS) == 19
     log = lef.check_openroad([a, b], tmp_path / "or")
-    assert "MASTER fs_sense_amp 5460 43630 11" in log, log
-    assert "MASTER fs_trim_bank" in log, log
+    assert f"MASTER fs_sense_amp {w} {h} 11" in log, log
+    assert "MASTER fs_trim_bank" in log and " 19\n" in log.split("MASTER fs_trim_bank")[1][:40], log
+
+
+def test_bus_names():
+    m = lef.bus_names(4)
+    assert m["BL_3"] == "BL[3]" and m["QB_0"] == "QB[0]" and m["ENP_N_3_2"] == "ENP_N[14]"
+    assert m["ENN_1_3"] == "ENN[7]" and m["ENP_0_0"] == "ENP[0]" and m["ENN_N_2_1"] == "ENN_N[9]"
+    assert len(m) == 4 * (4 + 16) and "VDD" not in m and "SAE" not in m
+
+
+@needs("openroad")
+def test_lef_tile_renamed_openroad(tmp_path):
+    """The 2-column periphery tile with bus-style pin names (bus_names): 43 pins, read by OpenROAD."""
+    gds, summ = _tile_c2()
+    ren = lef.bus_names(2)
+    pins = {ren.get(n, n): d.upper() for n, d in summ["pins"]}
+    assert len(pins) == 3 + 2 * 20 and "ENP_N[5]" in pins and "ENN[7]" in pins and "RSAE" not in pins
+    f = lef.write_lef(gds, "fs_periphery_c2", pins, tmp_path / "fs_periphery_c2.lef", rename=ren)
+    text = f.read_text()
+    size, w, h = _size(gds, "fs_periphery_c2")
+    assert size in text and text.count("  PIN ") == len(pins)
+    for n in ("BL[1]", "QB[0]", "ENP_N[5]", "ENN_N[3]", "ENP[4]", "ENN[7]"):
+        assert f"  PIN {n}\n" in text, n
+    assert "ENP_N_1_1" not in text and "PIN BL_0" not in text
+    assert "  PIN Q[1]\n    DIRECTION OUTPUT ;" in text and "  PIN ENP[4]\n    DIRECTION INPUT ;" in text
+    log = lef.check_openroad([f], tmp_path / "or")
+    assert f"MASTER fs_periphery_c2 {w} {h} {len(pins)}" in log, log
+    # a renamed pin whose label is missing is named with its label
+    with pytest.raises(ValueError, match=r"ENP\[8\] \(label ENP_2_0\)"):
+        lef.write_lef(gds, "fs_periphery_c2", {**pins, "ENP[8]": "INPUT"}, tmp_path / "x.lef", rename=lef.bus_names(3))
 
 
 def test_lef_missing_label_refused(tmp_path):
@@ -59,12 +109,22 @@ def test_liberty_tt_sta(tmp_path):
     assert m["c_sae_rise"] == pytest.approx(cols * m["c_sae_per_sa_rise"])
     for k in ("c_sae_per_sa_rise", "c_bl", "c_blb", "c_wle", "c_rbl_pre_n"):
         assert 1e-4 < m[k] < 0.5, (k, m[k])  # pF
+    # complementary trim bank: every enable gates one long and one short varactor, so ENP<b> ~ ENP_N<b>,
+    # and each grows with the bit's long device
+    for bus in ("enp_n", "enn_n", "enp", "enn"):
+        c = m[f"c_{bus}_bits"]
+        assert len(c) == 4 and all(1e-4 < x < 0.01 for x in c) and c == sorted(c), (bus, c)
+    for x, y in zip(m["c_enp_n_bits"], m["c_enp_bits"]):
+        assert x == pytest.approx(y, rel=0.1)
     # delay grows with load, monotonic along every row of the table
     for row in d["arcs"]["Q"]["cell_rise"]:
         assert row == sorted(row)
     lib = liberty.write_liberty(d, "fs_periphery_16x4", tmp_path / "fs_periphery_16x4_tt.lib")
     text = lib.read_text()
     assert "fs_periphery_16x4_tt" in text and "time_unit : \"1ns\"" in text and "temperature : 27" in text
+    for bus in ("ENP_N", "ENN_N", "ENP", "ENN"):
+        assert f"    bus ({bus}) {{\n      bus_type : bus_16 ;\n      direction : input ;" in text, bus
+        assert f"pin ({bus}[15])" in text
     log = liberty.check_sta(lib, "fs_periphery_16x4", cols, tmp_path / "sta")
     assert "u_mac/SAE (fs_periphery_16x4)" in log and "u_mac/Q[0] (fs_periphery_16x4)" in log, log
     assert "u_mac/RSAE (fs_periphery_16x4)" in log, log
@@ -91,9 +151,10 @@ def _run_tb(model, vectors, tmp_path, cell):
 
 @needs("iverilog")
 def test_verilog_matches_transistor(tmp_path):
-    """Schematic sense amp at tt on +-50/20/10/5/100 mV (14 cycles, ~5 s of ngspice): the model, driven with
-    the signs, gives the same Q/QB after each SAE edge and holds Q through reset; it warns on a two-sided
-    trim code; an inverted model fails."""
+    """Schematic sense amp + complementary trim bank (code 0, 16 enables) at tt on +-50/20/10/5/100 mV
+    (14 cycles, ~4 s of ngspice): the model, driven with the signs, gives the same Q/QB after each SAE edge
+    and holds Q through reset; it warns on a two-sided trim code and on enables that are not complements;
+    an inverted model fails."""
     vec = verilog.transistor_vectors(tmp_path / "vectors.txt", "tt")
     lines = vec.read_text().split()
     assert len(lines) == 4 * len(verilog.SEQUENCE_MV)
@@ -101,7 +162,12 @@ def test_verilog_matches_transistor(tmp_path):
     model = verilog.write_verilog(64, 2, cell, tmp_path / f"{cell}.v")
     r = _run_tb(model, vec, tmp_path, cell)
     assert "PASS tb_periphery_model 14 vectors" in r.stdout and "FAIL" not in r.stdout, r.stdout + r.stderr
-    assert "sense amp 1 trim enables on both sides" in r.stdout and "sense amp 0 trim" not in r.stdout, r.stdout
+    assert "sense amp 1 trim enables on both sides" in r.stdout, r.stdout
+    assert "sense amp 0 trim enables on both sides" not in r.stdout, r.stdout
+    # complementary enables: ENP not ~ENP_N on sense amp 0, ENN not ~ENN_N on sense amp 1, nothing else
+    assert "sense amp 0 trim ENP is not ~ENP_N" in r.stdout and "sense amp 1 trim ENN is not ~ENN_N" in r.stdout
+    assert "sense amp 1 trim ENP is not" not in r.stdout and "sense amp 0 trim ENN is not" not in r.stdout
+    assert " at 0\n" not in r.stdout, r.stdout  # code 0 (consistent enables) does not warn
     bad = model.read_text().replace("? bl : 1'bx", "? ~bl : 1'bx")
     assert bad != model.read_text()
     model.write_text(bad)

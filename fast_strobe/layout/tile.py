@@ -12,7 +12,7 @@ GRID = 0.005
 
 # Magic paint order: wells, diffusion/taps, poly (over diffusion -> transistor), contacts, metals
 ORDER = ["nwell", "ndiff", "pdiff", "psubdiff", "nsubdiff", "poly", "ndiffc", "pdiffc", "psubdiffcont",
-         "nsubdiffcont", "polycont", "locali", "viali", "metal1", "via", "metal2", "via2", "metal3"]
+         "nsubdiffcont", "polycont", "locali", "viali", "metal1", "via", "metal2", "via2", "metal3", "via3", "metal4"]
 
 
 def snap(v: float) -> float:

@@ -16,6 +16,10 @@ boxes Magic writes are label-sized; the drawn shape under them is the rail or wi
 drawn shape (L/20) of each metal layer the cell uses, except the drawn shapes that carry a pin's label
 (those are the pin). Coordinates are written relative to the bounding box's lower-left corner
 (ORIGIN = -lower-left, as Magic's `lef write` does).
+
+Pin names: a label's text is the LEF pin name unless `rename` maps it (GDS label text -> LEF name, e.g. the
+periphery tile's BL_3 -> BL[3], ENP_N_3_2 -> ENP_N[14]: bus_names()); BUSBITCHARS "[]" makes such names bus
+bits for the reader.
 """
 from __future__ import annotations
 
@@ -48,8 +52,25 @@ def _shape(poly: gdstk.Polygon, dx: float, dy: float, scale: float) -> str:
     return "POLYGON " + " ".join(f"{_fmt(x)} {_fmt(y)}" for x, y in pts) + " ;"
 
 
-def write_lef(gds: Path, cell: str, pins: dict[str, str], out: Path) -> Path:
-    """Write a LEF 5.8 MACRO for `cell` of `gds`. `pins`: pin name -> "INPUT"/"OUTPUT"/"INOUT"."""
+TILE_BUSES = ("BL", "BLB", "Q", "QB")          # tile label <bus>_<i> -> <bus>[i]
+TILE_EN_BUSES = ("ENP_N", "ENN_N", "ENP", "ENN")  # tile label <bus>_<i>_<b> -> <bus>[bits*i+b]
+
+
+def bus_names(cols: int, bits: int = 4) -> dict[str, str]:
+    """GDS label text -> LEF pin name for the periphery tile (fast_strobe.blocks.periphery): BL_i -> BL[i]
+    (also BLB, Q, QB), ENP_N_i_b -> ENP_N[bits*i+b] (also ENN_N, ENP, ENN). Labels not in the map (VDD, VSS,
+    SAE, RBL_PRE_N, WLE, RSAE) keep their text."""
+    out = {}
+    for i in range(cols):
+        out.update({f"{bus}_{i}": f"{bus}[{i}]" for bus in TILE_BUSES})
+        out.update({f"{bus}_{i}_{b}": f"{bus}[{bits * i + b}]" for bus in TILE_EN_BUSES for b in range(bits)})
+    return out
+
+
+def write_lef(gds: Path, cell: str, pins: dict[str, str], out: Path, rename: dict[str, str] | None = None) -> Path:
+    """Write a LEF 5.8 MACRO for `cell` of `gds`. `pins`: LEF pin name -> "INPUT"/"OUTPUT"/"INOUT".
+    `rename`: GDS label text -> LEF pin name (labels not in it keep their text); `pins` keys are LEF names."""
+    rename = rename or {}
     lib = gdstk.read_gds(str(gds))
     cells = {c.name: c for c in lib.cells}
     if cell not in cells:
@@ -72,21 +93,24 @@ def write_lef(gds: Path, cell: str, pins: dict[str, str], out: Path) -> Path:
     pin_shapes: dict[str, list[tuple[str, gdstk.Polygon]]] = {n: [] for n in pins}
     pin_drawn: set[int] = set()  # ids of drawn polygons that are pins (left out of OBS)
     for lb in labels:
-        if lb.text not in pins:
+        name = rename.get(lb.text, lb.text)
+        if name not in pins:
             continue
         found = [p for dt in (PIN, DRAWING) for p in polys.get((lb.layer, dt), []) if p.contain(lb.origin)]
         if not found:
-            raise ValueError(f"{gds}:{cell}: label {lb.text} at {lb.origin} on {lb.layer}/{lb.texttype} has no "
-                             f"shape under it")
+            raise ValueError(f"{gds}:{cell}: label {lb.text} (pin {name}) at {lb.origin} on "
+                             f"{lb.layer}/{lb.texttype} has no shape under it")
         for p in found:
-            if all(p is not q for _, q in pin_shapes[lb.text]):
-                pin_shapes[lb.text].append((layer_of[lb.layer], p))
+            if all(p is not q for _, q in pin_shapes[name]):
+                pin_shapes[name].append((layer_of[lb.layer], p))
         for p in polys.get((lb.layer, DRAWING), []):
             if p.contain(lb.origin):
                 pin_drawn.add(id(p))
     missing = [n for n, s in pin_shapes.items() if not s]
     if missing:
-        raise ValueError(f"{gds}:{cell}: no label for pin(s) {', '.join(missing)}")
+        back = {v: k for k, v in rename.items()}
+        raise ValueError(f"{gds}:{cell}: no label for pin(s) "
+                         + ", ".join(f"{n} (label {back[n]})" if n in back else n for n in missing))
 
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {cell}", "  CLASS BLOCK ;", f"  FOREIGN {cell} ;",

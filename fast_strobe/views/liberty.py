@@ -14,8 +14,11 @@ characterize(corner, cols, rows, workdir) runs, in parallel (sim.run_many):
                 rises with slew SLEWS[i], RSAE loaded by LOADS_R[j]; then WLE falls and RBL_PRE_N falls
                 (slew SLEWS[i]): WLE 50 % -> RSAE 50 % rising (positive unate), RBL_PRE_N 50 % falling ->
                 RSAE 50 % falling (negative unate); from the middle point the WLE and RBL_PRE_N gate charge.
-  trimcap       the trim bank alone, drains at VDD (their reset level): each ENP_N<b> stepped VDD->0->VDD,
-                C = Q/VDD per bit.
+  trimcap       the complementary trim bank alone (ports trim.params.ports()), drains at VDD (their reset
+                level), every enable at its code-0 level (trim.params.levels(0): ENP_N/ENN_N high, ENP/ENN
+                low); each of the 16 enables in turn stepped to the other level and back (VDD->0->VDD for
+                ENP_N<b>/ENN_N<b>, 0->VDD->0 for ENP<b>/ENN<b>), C = Q/VDD over the first step, per pin and
+                bit. Each enable gates one long (l_long[b]) and one short (l_u) varactor.
 
 The arcs are identical per sense amp: one is simulated and replicated on every bit; the SAE pin
 capacitance is cols x the per-sense-amp value.
@@ -34,6 +37,10 @@ from ..blocks.sense_amp import bench as sa_bench
 from ..blocks.sense_amp.clocked import integrate
 from ..blocks.trim import netlist as trim_netlist
 from ..blocks.trim.params import default as trim_default
+from ..blocks.trim.params import levels as trim_levels
+from ..blocks.trim.params import ports as trim_ports
+
+EN_BUSES = ("ENP_N", "ENN_N", "ENP", "ENN")  # the trim enables, in trim.params.ports() order
 
 SLEWS = (0.02e-9, 0.1e-9, 0.4e-9)        # input transition, 10-90 % (s)
 LOADS_Q = (2e-15, 10e-15, 40e-15)        # Q/QB load (F)
@@ -45,6 +52,8 @@ T_IN_SLEW = 100e-12
 T_STEP = 5e-12
 T_GUARD = 0.25e-9
 N_CYC = 3
+T_TRIM0 = 0.5e-9                          # trimcap: first enable step
+T_TRIM_SLOT = 2e-9                       # trimcap: one enable per slot
 
 SAE_DECK = """* fast_strobe.views.liberty: SAE -> Q arc, {{ corner }}, slew {{ slew }} load {{ load }}
 {{ header }}
@@ -86,13 +95,12 @@ TRIMCAP_DECK = """* fast_strobe.views.liberty: trim enable capacitance, {{ corne
 VDD vdd 0 {{ vdd }}
 VDIP dip 0 {{ vdd }}
 VDIN din 0 {{ vdd }}
-{% for b in range(bits) %}
-VENP{{ b }} enp{{ b }} 0 PWL(0 {{ vdd }} {{ t0 + b * 2e-9 }} {{ vdd }} {{ t0 + b * 2e-9 + 50e-12 }} 0 {{ t0 + b * 2e-9 + 1e-9 }} 0 {{ t0 + b * 2e-9 + 1.05e-9 }} {{ vdd }})
-VENN{{ b }} enn{{ b }} 0 {{ vdd }}
+{% for port, pwl in enables %}
+V{{ port }} {{ port | lower }} 0 PWL({{ pwl }})
 {% endfor %}
-XT vdd dip din {% for b in range(bits) %}enp{{ b }} {% endfor %}{% for b in range(bits) %}enn{{ b }} {% endfor %}{{ name }}
+XT vdd dip din {% for port, pwl in enables %}{{ port | lower }} {% endfor %}{{ name }}
 .control
-tran 2p {{ t0 + bits * 2e-9 }} 0 2p
+tran 2p {{ t_stop }} 0 2p
 write out.raw
 .endc
 .end
@@ -215,22 +223,43 @@ def _rep_point(res: sim.Result, corner: str, slew: float) -> dict:
     return dict(rise=t_s - t_w, rise_tr=tr_r, fall=t_sf - t_p, fall_tr=tr_f, c_wle=c_wle, c_rbl_pre_n=c_pre)
 
 
+def _trim_enables(bits: int) -> list[tuple[str, int]]:
+    """(port, code-0 level) of every trim enable, in trim.params.ports() order."""
+    lv = trim_levels(0, bits)
+    ports = trim_ports(bits)[3:]
+    if set(lv) != set(ports):
+        raise ValueError(f"trim levels {sorted(lv)} do not match the ports {ports}")
+    return [(n, lv[n]) for n in ports]
+
+
 def _trimcap_deck(corner: str) -> str:
     c = pdk.corner(corner)
     tp = trim_default()
-    return sim.render_string(TRIMCAP_DECK, corner=corner, header=sim.header(corner),
-                             trim=trim_netlist.subckt(tp), vdd=c.vdd, bits=tp.bits, t0=0.5e-9, name=trim_netlist.NAME)
+    en = []
+    for k, (port, lv) in enumerate(_trim_enables(tp.bits)):
+        t = T_TRIM0 + k * T_TRIM_SLOT
+        lo, hi = c.vdd * lv, c.vdd * (1 - lv)   # from the code-0 level to the other one and back
+        pts = [(0.0, lo), (t, lo), (t + 50e-12, hi), (t + 1e-9, hi), (t + 1.05e-9, lo)]
+        en.append((port, " ".join(f"{round(x, 16):.4e} {v:g}" for x, v in pts)))
+    return sim.render_string(TRIMCAP_DECK, corner=corner, header=sim.header(corner), trim=trim_netlist.subckt(tp),
+                             enables=en, t_stop=round(T_TRIM0 + len(en) * T_TRIM_SLOT, 16), name=trim_netlist.NAME,
+                             vdd=c.vdd)
 
 
-def _trimcap(res: sim.Result, corner: str, bits: int) -> list[float]:
+def _trimcap(res: sim.Result, corner: str, bits: int) -> dict[str, list[float]]:
+    """Per-bit capacitance (F) of each enable bus: {"ENP_N": [bit 0..], "ENN_N": [...], "ENP": [...], ...}."""
     vdd = pdk.corner(corner).vdd
-    w = res.waves("time", *[f"i(venp{b})" for b in range(bits)])
+    en = _trim_enables(bits)
+    w = res.waves("time", *[f"i(v{p.lower()})" for p, _ in en])
     t = w["time"]
-    out = []
-    for b in range(bits):
-        t0 = 0.5e-9 + b * 2e-9
-        q = integrate(t, w[f"i(venp{b})"], t0 - 10e-12, t0 + 0.9e-9)  # source pulls the gate down: charge out of +
-        out.append(q / vdd)
+    out: dict[str, list[float]] = {bus: [0.0] * bits for bus in EN_BUSES}
+    for k, (port, lv) in enumerate(en):
+        t0 = T_TRIM0 + k * T_TRIM_SLOT
+        q = integrate(t, w[f"i(v{port.lower()})"], t0 - 10e-12, t0 + 0.9e-9)
+        # a source pulling its node down takes charge in at + (i > 0); pushing it up delivers it (i < 0)
+        q = q if lv else -q
+        bus, b = port[:-1], int(port[-1])
+        out[bus][b] = q / vdd
     return out
 
 
@@ -276,7 +305,8 @@ def characterize(corner: str, cols: int, rows: int, workdir: Path) -> dict:
                     sae_rise=cols * mid["c_sae_rise"] * pf, sae_fall=cols * mid["c_sae_fall"] * pf,
                     bl=mid["c_bl"] * pf, blb=mid["c_blb"] * pf, wle=rmid["c_wle"] * pf,
                     rbl_pre_n=rmid["c_rbl_pre_n"] * pf,
-                    enp_bits=[x * pf for x in _trimcap(res["trimcap"], corner, tp.bits)]),
+                    **{f"{bus.lower()}_bits": [x * pf for x in v]
+                       for bus, v in _trimcap(res["trimcap"], corner, tp.bits).items()}),
         seconds=time.perf_counter() - t0, sim_seconds=sum(r.seconds for r in res.values()))
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -300,14 +330,14 @@ def lib_name(cell: str, corner: str) -> str:
 
 def write_liberty(data: dict, cell: str, out: Path) -> Path:
     """Write the Liberty file of `cell` from characterize()'s data. Buses: BL, BLB, Q, QB [cols-1:0];
-    ENP_N, ENN_N [4*cols-1:0] with bit 4*i+b = sense amp i's trim bit b."""
+    ENP_N, ENN_N, ENP, ENN [4*cols-1:0] with bit 4*i+b = sense amp i's trim bit b (ENP = ~ENP_N,
+    ENN = ~ENN_N in use: the complementary trim bank)."""
     cols, bits, vdd = data["cols"], data["trim_bits"], data["vdd"]
     cap = data["cap_pf"]
     slews = ", ".join(f"{v:.4f}" for v in data["slews_ns"])
     lq = ", ".join(f"{v:.4f}" for v in data["loads_q_pf"])
     lr = ", ".join(f"{v:.4f}" for v in data["loads_r_pf"])
     oc = f"{data['corner']}_{data['temp']:g}C_{data['vdd']:g}V".replace("-", "m").replace(".", "p")
-    en_cap = sum(cap["enp_bits"]) / bits  # per-pin average shown in the header; per-bit values below
     L = [
         f"/* {cell}: fast-strobe read periphery, {cols} sense amps, replica column for {data['rows']} rows.",
         f"   Characterized by fast_strobe.views.liberty with ngspice on the schematics at {data['corner']}",
@@ -352,12 +382,14 @@ def write_liberty(data: dict, cell: str, out: Path) -> Path:
         L += [f"    bus ({name}) {{", f"      bus_type : bus_{cols} ;", "      direction : input ;",
               f"      capacitance : {c:.6f} ;", "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;",
               "    }"]
-    for name in ("ENP_N", "ENN_N"):
+    for name in EN_BUSES:
+        per_bit = cap[f"{name.lower()}_bits"]
+        en_cap = sum(per_bit) / bits  # bus-level average; per-bit values below
         L += [f"    bus ({name}) {{", f"      bus_type : bus_{bits * cols} ;", "      direction : input ;",
               f"      capacitance : {en_cap:.6f} ;", "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;"]
         for i in range(cols):
             for b in range(bits):
-                L += [f"      pin ({name}[{bits * i + b}]) {{", f"        capacitance : {cap['enp_bits'][b]:.6f} ;", "      }"]
+                L += [f"      pin ({name}[{bits * i + b}]) {{", f"        capacitance : {per_bit[b]:.6f} ;", "      }"]
         L += ["    }"]
     for pin in ("Q", "QB"):
         a = data["arcs"][pin]
@@ -413,20 +445,22 @@ STD_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.li
 
 def sta_netlist(cell: str, cols: int, bits: int = 4, module: str = "fs_sta_top") -> str:
     """A gate-level netlist: the macro, its SAE on a clock port, and a sky130_fd_sc_hd__dfxtp_1 capturing Q[0]."""
-    return f"""module {module} (sae, bl, blb, enp_n, enn_n, rbl_pre_n, wle, rsae, q, qb, dout);
+    return f"""module {module} (sae, bl, blb, enp_n, enn_n, enp, enn, rbl_pre_n, wle, rsae, q, qb, dout);
   input sae;
   input [{cols - 1}:0] bl;
   input [{cols - 1}:0] blb;
   input [{bits * cols - 1}:0] enp_n;
   input [{bits * cols - 1}:0] enn_n;
+  input [{bits * cols - 1}:0] enp;
+  input [{bits * cols - 1}:0] enn;
   input rbl_pre_n;
   input wle;
   output rsae;
   output [{cols - 1}:0] q;
   output [{cols - 1}:0] qb;
   output dout;
-  {cell} u_mac (.SAE(sae), .BL(bl), .BLB(blb), .Q(q), .QB(qb), .ENP_N(enp_n), .ENN_N(enn_n),
-    .RBL_PRE_N(rbl_pre_n), .WLE(wle), .RSAE(rsae));
+  {cell} u_mac (.SAE(sae), .BL(bl), .BLB(blb), .Q(q), .QB(qb), .ENP_N(enp_n), .ENN_N(enn_n), .ENP(enp),
+    .ENN(enn), .RBL_PRE_N(rbl_pre_n), .WLE(wle), .RSAE(rsae));
   sky130_fd_sc_hd__dfxtp_1 u_ff (.CLK(sae), .D(q[0]), .Q(dout));
 endmodule
 """
@@ -447,7 +481,7 @@ read_liberty {Path(lib).resolve()}
 read_verilog {(workdir / 'top.v').resolve()}
 link_design fs_sta_top
 create_clock -name sae -period {period_ns} [get_ports sae]
-set_input_delay 0 -clock sae [get_ports {{bl blb enp_n enn_n rbl_pre_n wle}}]
+set_input_delay 0 -clock sae [get_ports {{bl blb enp_n enn_n enp enn rbl_pre_n wle}}]
 set_output_delay 0 -clock sae [all_outputs]
 report_checks -through [get_pins u_mac/Q[0]] -to [get_pins u_ff/D] -format full_clock_expanded -fields {{slew cap input_pins}} -digits 3
 report_checks -from [get_ports wle] -to [get_ports rsae] -digits 3

@@ -10,10 +10,13 @@ Pins as the macro's (LEF/Liberty), buses flattened for gate-level compatibility:
                                                       undefined, Q = QB = X (not 'previous value')
   Q[C-1:0], QB[C-1:0]           outputs: on SAE rising, after T_CLKQ, Q <= decision, QB <= ~decision; held
                                   (SR latch) while SAE is low. X at power-up, until the first comparison.
-  ENP_N[4C-1:0], ENN_N[4C-1:0]  static trim enables, active low, bit 4*i+b = sense amp i's bit b. No
-                                  functional effect (the trim cancels offset, below this abstraction); a code
-                                  with bits enabled on both sides of one sense amp (trim_reg.v never produces
-                                  one) prints a warning.
+  ENP_N[4C-1:0], ENN_N[4C-1:0]  static trim enables, active low, bit 4*i+b = sense amp i's bit b, and
+  ENP[4C-1:0], ENN[4C-1:0]      their complements (the trim bank is complementary: trim_reg.v drives
+                                  en_p = ~en_p_n, en_n = ~en_n_n). No functional effect (the trim cancels
+                                  offset, below this abstraction). Warnings (trim_reg.v never produces
+                                  these): bits enabled on both sides of one sense amp (ENP_N and ENN_N both
+                                  not all-ones), and ENP not the bitwise complement of ENP_N (or ENN of
+                                  ENN_N), X/Z included.
   RBL_PRE_N, WLE                inputs of the replica column
   RSAE                          output: rises T_RSAE after WLE rises while the replica bitline is released
                                   (RBL_PRE_N high); falls T_RSAE_PRE after RBL_PRE_N falls (precharge).
@@ -31,6 +34,7 @@ import numpy as np
 from .. import pdk, sim
 from ..blocks.sense_amp import bench as sa_bench
 from ..blocks.trim import netlist as trim_netlist
+from ..blocks.trim.params import ports as trim_ports
 
 BITS = 4
 
@@ -72,13 +76,15 @@ module {cell} #(
   output reg  [{cols - 1}:0] QB,
   input  wire [{BITS * cols - 1}:0] ENP_N,
   input  wire [{BITS * cols - 1}:0] ENN_N,
+  input  wire [{BITS * cols - 1}:0] ENP,
+  input  wire [{BITS * cols - 1}:0] ENN,
   input  wire RBL_PRE_N,
   input  wire WLE,
   output reg  RSAE
 );
   localparam integer COLS = {cols};
   localparam integer BITS = {BITS};
-  integer i;
+  integer i, j;
 
   // decision of one sense amp from its 1-bit bitline pair: BL when the pair differs, else X
   function automatic logic decide(input logic bl, input logic blb);
@@ -103,12 +109,20 @@ module {cell} #(
   always @(posedge WLE) if (RBL_PRE_N === 1'b1) RSAE <= #(T_RSAE) 1'b1;
   always @(negedge RBL_PRE_N) RSAE <= #(T_RSAE_PRE) 1'b0;
 
-  // trim enables: no function here; both sides enabled on one sense amp is not a code trim_reg.v makes
-  always @(ENP_N or ENN_N) begin
-    for (i = 0; i < COLS; i = i + 1)
-      if (ENP_N[i * BITS +: BITS] != {{BITS{{1'b1}}}} && ENN_N[i * BITS +: BITS] != {{BITS{{1'b1}}}})
-        $display("WARNING %m: sense amp %0d trim enables on both sides (ENP_N=%b ENN_N=%b) at %0t", i,
-                 ENP_N[i * BITS +: BITS], ENN_N[i * BITS +: BITS], $time);
+  // trim enables: no function here. Codes trim_reg.v never makes: both sides enabled on one sense amp,
+  // or a true enable that is not the complement of its active-low one (the complementary bank needs both)
+  always @(ENP_N or ENN_N or ENP or ENN) begin
+    for (j = 0; j < COLS; j = j + 1) begin
+      if (ENP_N[j * BITS +: BITS] != {{BITS{{1'b1}}}} && ENN_N[j * BITS +: BITS] != {{BITS{{1'b1}}}})
+        $display("WARNING %m: sense amp %0d trim enables on both sides (ENP_N=%b ENN_N=%b) at %0t", j,
+                 ENP_N[j * BITS +: BITS], ENN_N[j * BITS +: BITS], $time);
+      if ((ENP[j * BITS +: BITS] ^ ENP_N[j * BITS +: BITS]) !== {{BITS{{1'b1}}}})
+        $display("WARNING %m: sense amp %0d trim ENP is not ~ENP_N (ENP_N=%b ENP=%b) at %0t", j,
+                 ENP_N[j * BITS +: BITS], ENP[j * BITS +: BITS], $time);
+      if ((ENN[j * BITS +: BITS] ^ ENN_N[j * BITS +: BITS]) !== {{BITS{{1'b1}}}})
+        $display("WARNING %m: sense amp %0d trim ENN is not ~ENN_N (ENN_N=%b ENN=%b) at %0t", j,
+                 ENN_N[j * BITS +: BITS], ENN[j * BITS +: BITS], $time);
+    end
   end
 endmodule
 /* verilator lint_on UNUSEDPARAM */
@@ -128,7 +142,7 @@ T_SLEW = 100e-12
 T_EDGE = 50e-12
 SEQUENCE_MV = (50, -50, 20, -20, 20, 50, -10, -100, 100, 10, -20, -20, 5, -5)
 
-VEC_DECK = """* fast_strobe.views.verilog: sense amp (schematic, trim code 0) on a sequence of input differences
+VEC_DECK = """* fast_strobe.views.verilog: sense amp (schematic) + complementary trim bank (code {{ code }}) on a sequence of input differences
 {{ header }}
 {{ dut }}
 VDD vdd 0 {{ vdd }}
@@ -149,8 +163,10 @@ write out.raw
 """
 
 
-def transistor_vectors(out: Path, corner: str = "tt", seq_mv: tuple[float, ...] = SEQUENCE_MV) -> Path:
-    """Run the schematic sense amp (+ trim bank at code 0) at `corner` on the input differences `seq_mv`
+def transistor_vectors(out: Path, corner: str = "tt", seq_mv: tuple[float, ...] = SEQUENCE_MV,
+                       code: int = 0) -> Path:
+    """Run the schematic sense amp (+ the complementary trim bank at `code`, all 16 enables held at
+    trim.params.levels(code) by trim.netlist.trimmed_dut) at `corner` on the input differences `seq_mv`
     (one per 100 MHz cycle, INP - INN around bench.vcm, set 0.5 ns into each reset phase) and write the
     expected vectors, one line per cycle: `<sign> <Q before SAE falls> <QB then> <Q just before the next
     SAE rise>` as 0/1 (sign = 1 when INP > INN). Raises if Q or QB is not at a logic level."""
@@ -163,12 +179,15 @@ def transistor_vectors(out: Path, corner: str = "tt", seq_mv: tuple[float, ...] 
         for tt, dv in ((t, prev), (t + T_SLEW, mv * 1e-3)):
             pp.append(f"{tt:.6e} {vcm + dv / 2:.6f}")
             pn.append(f"{tt:.6e} {vcm - dv / 2:.6f}")
-    dut = trim_netlist.trimmed_dut(0, corner)
+    dut = trim_netlist.trimmed_dut(code, corner)
+    xtrim = [ln.split() for ln in dut.splitlines() if ln.startswith("XTRIM")]
+    if len(xtrim) != 1 or xtrim[0][1:-1] != trim_ports(BITS):
+        raise ValueError(f"trimmed DUT does not connect the trim bank's ports {trim_ports(BITS)}: {xtrim}")
     t_stop = (len(seq_mv) + 0.5) * T_CLK
     deck = sim.render_string(VEC_DECK, header=sim.header(corner), dut=dut, name=sa_bench.dut_name(dut), vdd=vdd,
                              t_half=T_CLK / 2, t_edge=T_EDGE, t_clk=T_CLK, pwl_p=" ".join(pp), pwl_n=" ".join(pn),
-                             t_stop=t_stop)
-    res = sim.run(deck, f"views_vectors_{corner}", pdk.BUILD / "sim" / f"views_vectors_{corner}")
+                             t_stop=t_stop, code=code)
+    res = sim.run(deck, f"views_vectors_{corner}_{code}", pdk.BUILD / "sim" / f"views_vectors_{corner}_{code}")
     w = res.waves("time", "v(q)", "v(qb)")
     t = w["time"]
 

@@ -12,7 +12,9 @@ module tb_periphery_model;
   localparam real T_CLK = 10.0;
   reg sae = 1'b0;
   reg [COLS-1:0] bl = 0, blb = 0;
+  // trim code 0 on the complementary bank: active-low enables high, their complements low
   reg [4*COLS-1:0] enp_n = {4*COLS{1'b1}}, enn_n = {4*COLS{1'b1}};
+  reg [4*COLS-1:0] enp = {4*COLS{1'b0}}, enn = {4*COLS{1'b0}};
   reg rbl_pre_n = 1'b0, wle = 1'b0;
   wire [COLS-1:0] q, qb;
   wire rsae;
@@ -21,7 +23,7 @@ module tb_periphery_model;
   reg [8*256-1:0] fname;
 
   `MODEL dut (.VDD(vdd), .VSS(vss), .SAE(sae), .BL(bl), .BLB(blb), .Q(q), .QB(qb), .ENP_N(enp_n), .ENN_N(enn_n),
-              .RBL_PRE_N(rbl_pre_n), .WLE(wle), .RSAE(rsae));
+              .ENP(enp), .ENN(enn), .RBL_PRE_N(rbl_pre_n), .WLE(wle), .RSAE(rsae));
 
   integer fd, r, s, q1, qb1, qh, qh_prev;
   initial begin
@@ -64,8 +66,13 @@ module tb_periphery_model;
       errors = errors + 1;
       $display("FAIL cycle %0d: hold through reset, transistor Q %0d, model %b", n - 1, qh_prev, q[0]);
     end
-    // enables on both sides of sense amp 1 must warn (checked by the test from the output), and RSAE
-    enn_n[4] = 1'b0; enp_n[5] = 1'b0;
+    // warnings, checked by the test from the output: enables on both sides of sense amp 1 (each enable
+    // with its complement, in one assignment); then sense amp 0 with ENP not ~ENP_N and sense amp 1 with
+    // ENN not ~ENN_N
+    {enn_n[4], enn[4], enp_n[5], enp[5]} = 4'b0101;
+    #1 enp[2] = 1'b1;
+    #1 enn[7] = 1'b1;
+    // RSAE
     #1 rbl_pre_n = 1'b1;
     #1 wle = 1'b1;
     #20 if (rsae !== 1'b1) begin errors = errors + 1; $display("FAIL RSAE did not rise after WLE"); end
