@@ -259,7 +259,7 @@ def build(rows: int, cols: int, out: Path, cell: str, corners=("tt", "ss", "ff")
     from .views import datasheet, lef, liberty, verilog
     assert cell == cell_name(rows, cols)
     jobs = jobs or int(os.environ.get("FAST_STROBE_JOBS", "2") or 2)
-    work = pdk.BUILD / "macro" / cell
+    work = pdk.BUILD / "macro" / f"{cell}.{os.getpid()}"      # one per build: builds may run side by side
     shutil.rmtree(work, ignore_errors=True)
     out = Path(out)
     secs: dict[str, float] = {}
@@ -312,6 +312,10 @@ def build(rows: int, cols: int, out: Path, cell: str, corners=("tt", "ss", "ff")
                "replica": {k: blocks["replica"].get(k) for k in ("drc_magic", "drc_klayout", "lvs")},
                "macro": so, "files": sorted(p.name for p in out.iterdir()), "seconds": secs}
     (out / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
+    if not failures:
+        shutil.rmtree(work, ignore_errors=True)       # kept for inspection only when something failed
+    else:
+        summary["work"] = str(work)
     return summary
 
 

@@ -111,7 +111,7 @@ def _load_plugins() -> None:
     import importlib
     for mod in ("fast_strobe.blocks.bitcell.regress", "fast_strobe.blocks.sense_amp.regress",
                 "fast_strobe.blocks.replica.regress", "fast_strobe.blocks.trim.regress",
-                "fast_strobe.blocks.array.regress"):
+                "fast_strobe.blocks.array.regress", "fast_strobe.blocks.periphery.regress"):
         try:
             importlib.import_module(mod)
         except ModuleNotFoundError as e:

@@ -83,3 +83,51 @@ def test_corrupted_sizing_cache_is_rejected_by_the_command(tmp_path):
             p.unlink(missing_ok=True)
         else:
             p.write_bytes(keep)
+
+
+def test_a_failing_stage_leaves_out_as_it_was(tmp_path, monkeypatch):
+    """A stage that fails mid-way (here the sign-off) leaves no partial output: DIR keeps its old content."""
+    from fast_strobe import macro
+    out = tmp_path / "macro"
+    out.mkdir()
+    (out / "old.txt").write_text("previous build")
+
+    def half_build(rows, cols, stage, cell, corners, jobs):
+        (stage / f"{cell}.gds").write_text("partial")
+        return {"clean": False, "failures": ["macro: DRC magic 3 / klayout 1, LVS PASS"]}
+
+    monkeypatch.setattr(macro, "build", half_build)
+    with pytest.raises(compiler.BuildError, match="sign-off failed") as e:
+        compiler.build(16, 2, out)
+    assert e.value.status == 1
+    assert sorted(p.name for p in out.iterdir()) == ["old.txt"]
+    assert [p.name for p in tmp_path.iterdir()] == ["macro"]          # no staging directory left behind
+
+
+@pytest.mark.slow
+def test_build_16x2_writes_every_view_and_consumers_read_them(tmp_path):
+    """The whole compiler at a small size: every view written, the macro clean, OpenROAD reads the LEF,
+    OpenSTA reads each Liberty and reports the SAE -> Q path, Icarus compiles the Verilog."""
+    import shutil
+    from fast_strobe.views import lef, liberty
+    out = tmp_path / "m"
+    r = run("--rows", "16", "--cols", "2", "--out", str(out))
+    assert r.returncode == 0, r.stderr[-2000:]
+    cell = "fs_periphery_r16_c2"
+    names = {p.name for p in out.iterdir()}
+    for f in (f"{cell}.spice", f"{cell}.gds", f"{cell}.lef", f"{cell}.v", "datasheet.md", "layout.png",
+              *(f"{cell}_{c}.lib" for c in ("tt", "ss", "ff"))):
+        assert f in names, f
+    s = json.loads((out / "summary.json").read_text())
+    assert s["clean"] and s["macro"]["lvs"] == "PASS" and (s["macro"]["drc_magic"], s["macro"]["drc_klayout"]) == (0, 0)
+    log = lef.check_openroad([out / f"{cell}.lef"], tmp_path / "or")
+    assert f"MASTER {cell}" in log
+    for c in ("tt", "ss", "ff"):
+        rep = liberty.check_sta(out / f"{cell}_{c}.lib", cell, 2, tmp_path / f"sta_{c}")
+        assert "u_mac/Q[0]" in rep or "u_mac/Q" in rep
+    if shutil.which("iverilog"):
+        p = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "v.vvp"), str(out / f"{cell}.v")],
+                           capture_output=True, text=True)
+        assert p.returncode == 0, p.stderr
+    md = (out / "datasheet.md").read_text()
+    assert "| vos_sigma |" in md and "1.94 mV" in md

@@ -1,0 +1,65 @@
+"""The compiler's part of the regression: `fast-strobe build` of a small macro (the tiled blocks signed off
+like the leaves: both DRC decks and LVS of the tile, of the replica column and of the whole macro), and
+the consumers reading its views (OpenROAD the LEF, OpenSTA each Liberty, Icarus the Verilog).
+Registers on import (fast_strobe.regress._load_plugins)."""
+from __future__ import annotations
+
+import json
+import shutil
+import subprocess
+
+from ... import compiler, pdk, regress
+
+SHORT = (16, 8)
+FULL = ((16, 8), (64, 32), (128, 64))
+
+
+def _clean(name: str, s: dict) -> regress.Line:
+    ok = s.get("drc_magic") == 0 and s.get("drc_klayout") == 0 and s.get("lvs") == "PASS"
+    return regress.Line(f"{name} DRC magic/klayout, LVS", f"{s.get('drc_magic')}/{s.get('drc_klayout')}, {s.get('lvs')}",
+                        "0/0, match uniquely", "PASS" if ok else "FAIL")
+
+
+def one(rows: int, cols: int) -> list[regress.Line]:
+    from ...views import lef, liberty
+    out = pdk.BUILD / "regress_macro" / f"r{rows}_c{cols}"
+    cell = compiler.cell_name(rows, cols)
+    try:
+        s = compiler.build(rows, cols, out)
+    except compiler.BuildError as e:
+        return [regress.Line(f"build {rows}x{cols}", str(e)[:90], "views written, clean", "FAIL")]
+    tag = f"{rows}x{cols}"
+    lines = [_clean(f"tile {cols} cols", s["tile"]), _clean(f"replica column {rows} rows", s["replica"]),
+             _clean(f"macro {tag}", s["macro"])]
+    try:
+        lef.check_openroad([out / f"{cell}.lef"], out / "check_openroad")
+        lines.append(regress.Line(f"OpenROAD reads the LEF [{tag}]", "no error", "no error", "PASS"))
+    except RuntimeError as e:
+        lines.append(regress.Line(f"OpenROAD reads the LEF [{tag}]", str(e)[:80], "no error", "FAIL"))
+    for c in ("tt", "ss", "ff"):
+        try:
+            rep = liberty.check_sta(out / f"{cell}_{c}.lib", cell, cols, out / f"check_sta_{c}")
+            arr = [ln for ln in rep.splitlines() if "data arrival time" in ln][:1]
+            lines.append(regress.Line(f"OpenSTA path through the macro [{tag}/{c}]", arr[0].split()[0] + " ns arrival"
+                                      if arr else "reported", "a reported path", "PASS"))
+        except (RuntimeError, subprocess.SubprocessError) as e:
+            lines.append(regress.Line(f"OpenSTA path through the macro [{tag}/{c}]", str(e)[:80], "a reported path", "FAIL"))
+    if shutil.which("iverilog"):
+        p = subprocess.run(["iverilog", "-g2012", "-o", str(out / "v.vvp"), str(out / f"{cell}.v")],
+                           capture_output=True, text=True)
+        lines.append(regress.Line(f"Icarus compiles the Verilog [{tag}]", "ok" if p.returncode == 0 else p.stderr[:80],
+                                  "compiles", "PASS" if p.returncode == 0 else "FAIL"))
+    secs = ", ".join(f"{k} {v:.0f}" for k, v in s["seconds"].items())
+    lines.append(regress.Line(f"build time [{tag}]", secs[:150], "(benchmark)", "INFO"))
+    (out / "regress.json").write_text(json.dumps(s["seconds"]))
+    return lines
+
+
+def stage(full: bool) -> list[regress.Line]:
+    out = []
+    for r, c in (FULL if full else (SHORT,)):
+        out += one(r, c)
+    return out
+
+
+regress.STAGES.append(regress.Stage("compiler", stage))
