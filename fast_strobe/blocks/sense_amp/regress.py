@@ -105,14 +105,47 @@ def layout_stage(full: bool) -> list[regress.Line]:
     ]
     rec = layout.record_width(Path(s["gds"]), LAYOUT_CMD)
     out.append(_line("sa_width_ratio", "-", rec["value"], "", f" ({s['width_um']} um)", view="extracted"))
-    dut = as_dut(Path(s["rc_spice"]).read_text())
+    dut = as_dut(Path(s["rc_spice"]).read_text())      # R+C: delay, energy, kickback
+    c_dut = as_dut(Path(s["c_spice"]).read_text())     # C only: offset, noise (8 s vs 99 s per SAR run, tt,
+    #                                                    within 0.1-0.3 mV of R+C on the same samples)
     for c in (CORNERS if full else ("tt",)):
-        # the extracted netlist has no M4/M5 names to probe the precharge charge: delay only
-        d = clocked.sweep(c, (delay.ROW_DV,), dut, precharge=(), group="dynx")[0]
-        out.append(regress.Line(f"clk_q at 20 mV [{c}/extracted]", "no decision" if d.delay is None else f"{d.delay * 1e12:.4g} ps",
-                                "≤ 300 ps at ss (brief)", "OPEN"))
+        # the extracted netlist has no M4/M5 names to probe the precharge charge: delay and supply energy
+        dvs = clocked.FULL_DV if full else (delay.ROW_DV,)
+        pts = clocked.sweep(c, dvs, dut, precharge=(), group="dynx")
+        d = next(p for p in pts if abs(p.dv - delay.ROW_DV) < 1e-9)
+        if c == "ss" or not full:
+            if d.delay is not None:
+                bench.record("clk_q_20mv", c, "extracted", d.delay * 1e12, "ps", 1, LAYOUT_CMD, view_note="R+C")
+            out.append(_line("clk_q_20mv", c, None if d.delay is None else d.delay * 1e12, "ps", view="extracted")
+                       if c == "ss" else regress.Line(f"clk_q at 20 mV [{c}/extracted]",
+                                                      "no decision" if d.delay is None else f"{d.delay * 1e12:.4g} ps",
+                                                      "≤ 300 ps at ss (brief)", "INFO"))
+        if full:
+            e = max(p.energy for p in pts)
+            bench.record("energy_100mhz", c, "extracted", e * 1e15, "fJ", 1, LAYOUT_CMD, view_note="R+C",
+                         all_decided=all(p.delay is not None for p in pts))
+            out.append(_line("energy_100mhz", c, e * 1e15, "fJ", view="extracted"))
         k = kickback.kickback(c, dut=dut, view="extracted", full=full, group="kickx")
         out.append(_line("kickback_diff", c, max(x.diff for x in k) * 1e3, "mV", view="extracted"))
+    if full:
+        from . import noise, offset
+        n = 40
+        try:
+            res = offset.offset_mc(CORNERS, n=n, seed=3, dut=c_dut, view="extracted", plots=False, command=LAYOUT_CMD + " --full")
+        except sim.SimulationError as e:
+            res = getattr(e, "partial", {})
+        for c in CORNERS:
+            st = res.get(c, (None,))[0]
+            out += [_line("vos_sigma", c, st and st.sigma, "mV", f" (n={n})", view="extracted"),
+                    _line("vos_mean", c, st and st.mean, "mV", f" (n={n})", view="extracted")]
+        for c in CORNERS:
+            try:
+                r = noise.noise((c,), form=noise.FULL, dut=c_dut, view="extracted", plots=False,
+                                command=LAYOUT_CMD + " --full")[c]
+                out.append(_line("noise_irn", c, r.fit.sigma * 1e3, "mV", f" (.noise ratio {r.ratio:.2f})", view="extracted"))
+            except (sim.SimulationError, RuntimeError, ValueError) as e:
+                out.append(_line("noise_irn", c, None, "mV", view="extracted"))
+                print(f"noise extracted {c}: {str(e).splitlines()[0]}")
     return out
 
 

@@ -50,9 +50,7 @@ STRAP_W = 0.29       # met1 straps joining the rows of one node
 STRAP_OUT = 0.16     # strap to the diffusion edge (met1.2 0.14 to the other rows' strips)
 ROWS_GAP = 0.50      # between the two pair rows: endcaps 0.13 + poly.2 0.21 (diffusions of the same node)
 TAP_H = 0.29
-ROW_TAP = 0.40         # diffusion row to the n+ tap strip. The outer (Di-) rows couple more to VDD than
-                       # the inner (Di+) rows: 1.21 vs 0.44 fF extracted (1.00 um here gave 0.98 vs 0.44);
-                       # the trim takes up the systematic offset that leaves (measured on the extracted bank)
+ROW_TAP = 0.40         # diffusion row to an n+ tap strip
 NW_ENC = 0.18          # nwell.5a over pdiff / tap
 
 
@@ -122,42 +120,44 @@ def pair_row(p: TrimParams, side: str, near: str, far: str) -> tuple[Canvas, flo
 
 def bank(p: TrimParams | None = None, short_rows: bool = False) -> Canvas:
     p = p or default()
-    a, wa, ha = pair_row(p, "P", "DIN", "DIP")      # row A: Di- at the bottom, Di+ on top
-    b, wb, hb = pair_row(p, "N", "DIP", "DIN")      # row B: Di+ at the bottom (facing A's Di+), Di- on top
+    a, wa, ha = pair_row(p, "P", "DIN", "DIP")      # pair row A (ENP*): Di- at the bottom, Di+ on top
+    b, wb, hb = pair_row(p, "N", "DIN", "DIP")      # pair row B (ENN*): the same order
     width = max(wa, wb)
     W = p.w_u
     cv = Canvas()
-    yb = ha + ROWS_GAP
+    pitch = ha + 2 * ROW_TAP + TAP_H                # A, then a tap strip, then B: the two nodes see the same
+    yb = pitch                                      # surroundings (each has one row above and one below a tap)
     cv.place(a, 0, 0)
     cv.place(b, 0, yb)
-    # the two Di- rows (bottom, top) on a met1 strap right of the diffusion, the two Di+ rows (facing each
-    # other in the middle) on the mirror image of it left of the diffusion, over the same height: both
-    # nodes get the same wiring capacitance (a difference would be a systematic offset)
-    y_pa, y_pb = ha - W / 2, yb + W / 2
-    y_na, y_nb = W / 2, yb + hb - W / 2
+    rows = {"DIN": [W / 2, yb + W / 2], "DIP": [ha - W / 2, yb + hb - W / 2]}
     x1, x2 = width + STRAP_OUT, width + STRAP_OUT + STRAP_W
-    cv.r("metal1", x1, y_na - M1_STRIP / 2, x2, y_nb + M1_STRIP / 2)
-    cv.r("metal1", -x2 + width, y_na - M1_STRIP / 2, -x1 + width, y_nb + M1_STRIP / 2)
-    for y in (y_na, y_nb):
-        cv.r("metal1", width - 0.3, y - M1_STRIP / 2, x2, y + M1_STRIP / 2)
-    for y in (y_pa, y_pb):
-        cv.r("metal1", -x2 + width, y - M1_STRIP / 2, 0.3, y + M1_STRIP / 2)
-    # pins on row A's strips (full width: the tile lands the sense amp's wires on them)
-    cv.label("DIP", "metal1", width / 2, y_pa)
-    cv.label("DIN", "metal1", width / 2, y_na)
-    # n+ tap strips (VDD) below and above, outside every Di strap; the n-well joins them
-    y_t = {"bot": -ROW_TAP - TAP_H / 2, "top": yb + hb + ROW_TAP + TAP_H / 2}
+    xs = {"DIN": (x1, x2), "DIP": (width - x2, width - x1)}     # Di- strap right, Di+ strap left (mirror)
+    for net, ys in rows.items():
+        l, r = xs[net]
+        cv.r("metal1", l, ys[0] - M1_STRIP / 2, r, ys[1] + M1_STRIP / 2)
+        for y in ys:
+            if net == "DIN":
+                cv.r("metal1", width - 0.3, y - M1_STRIP / 2, r, y + M1_STRIP / 2)
+            else:
+                cv.r("metal1", l, y - M1_STRIP / 2, 0.3, y + M1_STRIP / 2)
+        # pins on row A's strips (full width: the tile lands the sense amp's wires on them)
+        cv.label(net, "metal1", width / 2, ys[0])
+    # n+ tap strips (VDD): below A and above B with met1 (the tile's VDD lands on the bottom one), and
+    # between A and B on li only (both straps cross its level on met1); the n-well joins them
+    y_t = {"bot": -ROW_TAP - TAP_H / 2, "mid": ha + ROW_TAP + TAP_H / 2, "top": yb + hb + ROW_TAP + TAP_H / 2}
+    txs = [0.3 + 0.5 * i for i in range(int((width - 0.6) / 0.5) + 1)]
     for k, yt in y_t.items():
         cv.r("nsubdiff", 0, yt - TAP_H / 2, width, yt + TAP_H / 2)
-        txs = [0.3 + 0.5 * i for i in range(int((width - 0.6) / 0.5) + 1)]
         for x in txs:
             cv.sq("nsubdiffcont", x, yt, LICON)
-            cv.sq("viali", x, yt, LICON)
+            if k != "mid":
+                cv.sq("viali", x, yt, LICON)
         cv.r("locali", txs[0] - 0.165, yt - LI_W / 2, txs[-1] + 0.165, yt + LI_W / 2)
-        cv.r("metal1", txs[0] - 0.115, yt - 0.145, txs[-1] + 0.115, yt + 0.145)
+        if k != "mid":
+            cv.r("metal1", txs[0] - 0.115, yt - 0.145, txs[-1] + 0.115, yt + 0.145)
     cv.label("VDD", "metal1", width / 2, y_t["bot"])
-    if short_rows:   # planted fault: Di+ bar extended on met1 to the Di- strap
-        cv.r("metal1", width - x2, (y_pa + y_pb) / 2 - 0.07, x2, (y_pa + y_pb) / 2 + 0.07)
+    if short_rows:   # planted fault: a met1 bridge from the Di+ strap to the Di- strap over the li-only tap
+        cv.r("metal1", xs["DIP"][0], y_t["mid"] - 0.1, xs["DIN"][1], y_t["mid"] + 0.1)
     cv.r("nwell", -NW_ENC, y_t["bot"] - TAP_H / 2 - NW_ENC, width + NW_ENC, y_t["top"] + TAP_H / 2 + NW_ENC)
     return cv
 

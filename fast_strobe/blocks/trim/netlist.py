@@ -36,3 +36,11 @@ def trimmed_dut(code: int, corner: str, sa: SenseAmpParams | None = None, tp: Tr
     lines += [f"V{n} {n} VSS {vdd * b}" for n, b in lv.items()]
     lines.append(".ends tb_sa_trim")
     return "\n".join(lines) + "\n"
+
+
+def extracted_cells(sa_spice: str, trim_spice: str) -> str:
+    """Extracted sense amp + extracted trim bank as bench cells. The bank has no VSS pin: its extracted
+    substrate node (Magic's VSUBS, the capacitances to the p-substrate) is tied to ground here."""
+    from ..sense_amp.regress import as_dut
+    bank = re.sub(r"\bVSUBS\b", "0", as_dut(trim_spice))
+    return as_dut(sa_spice) + "\n" + bank

@@ -7,7 +7,7 @@ from __future__ import annotations
 from dataclasses import replace
 
 from ... import pdk, regress, sim
-from . import bench, calibrate, layout
+from . import bench, calibrate, layout, netlist
 from .params import default
 
 CORNERS = ("tt", "ss", "ff")
@@ -60,6 +60,38 @@ def stage(full: bool) -> list[regress.Line]:
         calibrate.record(c, "schematic", smp, SEED, cmd)
         w = max(x.residual for x in smp)
         out.append(regress.row_line("vos_residual", c, w * 1e3, "mV", f" (worst of {n}, codes {[x.code for x in smp]})"))
+    if full:
+        out += extracted(s)
+    return out
+
+
+def extracted(s: dict) -> list[regress.Line]:
+    """Sign-off on the extracted netlists (C only: offset is a capacitance matter; R+C changes a SAR result by
+    0.1-0.3 mV at 12x the time): the extracted sense amp with the extracted trim bank, transfer and the
+    40-sample calibration at every corner."""
+    from pathlib import Path
+
+    from ..sense_amp import regress as sa_regress
+    sa = sa_regress._signoff()
+    cells = netlist.extracted_cells(Path(sa["c_spice"]).read_text(), Path(s["c_spice"]).read_text())
+    out = []
+    for c in CORNERS:
+        try:
+            t = bench.transfer(c, True, extracted=cells, group=f"trim_transfer_x_{c}")
+        except sim.SimulationError as e:
+            out += [regress.row_line(r, c, None, "mV", view="extracted", none=str(e).splitlines()[0][:70])
+                    for r in ("trim_step", "trim_range")]
+            continue
+        bench.record(t, "extracted", True)
+        out += transfer_lines(t, "extracted")
+        try:
+            smp = calibrate.calibrate(c, 40, SEED, t.lsb, cells=cells, tag="_x")
+        except sim.SimulationError as e:
+            out.append(regress.row_line("vos_residual", c, None, "mV", view="extracted", none=str(e).splitlines()[0][:70]))
+            continue
+        calibrate.record(c, "extracted", smp, SEED, "python -m fast_strobe regress --only trim --full")
+        w = max(x.residual for x in smp)
+        out.append(regress.row_line("vos_residual", c, w * 1e3, "mV", " (worst of 40)", view="extracted"))
     return out
 
 
