@@ -83,6 +83,7 @@ class Design:
     replica: dict
     estimates: dict
     steps: list[Step] = field(default_factory=list)
+    sa_hand: dict = field(default_factory=dict)      # the hand analysis's sense amp, before iteration 2
 
     def to_json(self) -> str:
         return json.dumps(asdict(self), indent=1, ensure_ascii=False)
@@ -457,6 +458,7 @@ def design(targets: Targets | None = None) -> Design:
               l_latch=0.15, w_tail=0.42, l_tail=0.15, w_dis=0.84, l_dis=0.15, cp_fF=round(cp * 1e15, 2))
     ctail = dict(w=cap_w, l=cap_l, c_fF=round(ctail_real * 1e15, 2), ratio=round(cp / ctail_real, 3))
     # --- iteration 2: simulated (the hand sizes above miss speed at ss; see SIM_ITERATION) ---
+    sa_hand = dict(sa, ctail_w=cap_w, ctail_l=cap_l)
     for k, v in SIM_ITERATION["sa"].items():
         S(f"iteration 2: SA {k}", v, "", f"was {sa.get(k, 'the default 0.42')}; {SIM_ITERATION['why']}")
         sa[k] = v
@@ -475,7 +477,7 @@ def design(targets: Targets | None = None) -> Design:
                        energy_fJ=e_tot, clkq_ss_ps=clkq, kick_mV=round(kick * 1e3, 2),
                        access_ss_ns=round(t_access * 1e9, 3), trim_range_mV=round(15 * lsb, 2), trim_step_mV=round(lsb, 3),
                        swing_mV=swing),
-        steps=steps)
+        steps=steps, sa_hand=sa_hand)
 
 
 def _cache_key() -> str:

@@ -39,13 +39,14 @@ def test_rows_out_of_reach_are_reported(base):
 def test_tighter_offset_target_grows_the_pair(base):
     t = dataclasses.replace(base.targets, sigma_vos_mv=base.targets.sigma_vos_mv / 2)
     d = sizing.design(t)
-    assert d.sa["w_in"] * d.sa["l_in"] > 3.5 * base.sa["w_in"] * base.sa["l_in"]
+    # the hand analysis (iteration 1); iteration 2 replaces the sizes by simulated ones (SIM_ITERATION)
+    assert d.sa_hand["w_in"] * d.sa_hand["l_in"] > 3.5 * base.sa_hand["w_in"] * base.sa_hand["l_in"]
 
 
 def test_tighter_noise_target_grows_cp(base):
     t = dataclasses.replace(base.targets, noise_mv=base.targets.noise_mv / 2)
     d = sizing.design(t)
-    assert d.sa["cp_fF"] > 3.5 * base.sa["cp_fF"]
+    assert d.sa_hand["cp_fF"] > 3.5 * base.sa_hand["cp_fF"]
 
 
 def test_review_report_is_current(base):

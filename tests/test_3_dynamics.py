@@ -67,17 +67,22 @@ def test_kickback_nonzero_symmetric(corner):
     assert math.isclose(ks[0].diff, ks[1].diff, rel_tol=0.1)  # a symmetric DUT kicks both ways alike
 
 
-def test_removing_cp_changes_every_number():
-    broken = bench.dut(default().with_fault(cp_w=0.0))
+def test_adding_cp_changes_every_number():
+    """The benches see the drain capacitance: a 2 x 2 um MIM on each drain node (the design has none since
+    iteration 2) must move the measured CP, the delay, the energy and the kickback."""
+    assert default().cp_w == 0
+    broken = bench.dut(default().with_fault(cp_w=2.0, cp_l=2.0))
     v0, c0 = energy.cp_curve("tt")
-    v1, c1 = energy.cp_curve("tt", broken, group="dyn_nocp_cp")
-    assert c0[-1] - c1[-1] > 5e-15                       # the MIM is gone from the drain node
+    v1, c1 = energy.cp_curve("tt", broken, group="dyn_cp_cp")
+    assert c1[-1] - c0[-1] > 5e-15                       # the MIM is on the drain node
     good = clocked.sweep("tt", (20e-3,))[0]
-    bad = clocked.sweep("tt", (20e-3,), broken, group="dyn_nocp_tr")[0]
-    assert bad.delay is not None and bad.delay < 0.8 * good.delay   # less to discharge
-    # (the energy moves little: without CP the drains fall further, into the input pair's gate capacitance)
-    assert abs(bad.energy - good.energy) > 0.02 * good.energy
-    kb = kickback.kickback("tt", broken, record=False, group="kick_nocp")
+    bad = clocked.sweep("tt", (20e-3,), broken, group="dyn_cp_tr")[0]
+    assert bad.delay is not None and bad.delay > 1.2 * good.delay   # more to discharge
+    # dynamic bias: CTAIL meters the charge drawn per comparison, so a larger CP changes the energy only a
+    # little (measured 1.4 %) while the drains then fall less (the precharge charge itself rises slightly)
+    assert abs(bad.energy - good.energy) < 0.05 * good.energy
+    assert bad.cycles[0].q_pre > good.cycles[0].q_pre
+    kb = kickback.kickback("tt", broken, record=False, group="kick_cp")
     assert abs(kb[0].diff - kickback.kickback("tt", record=False)[0].diff) > 0.1e-3
 
 

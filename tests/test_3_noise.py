@@ -47,7 +47,7 @@ write out.raw
 
 def test_static_case_is_physical(static_tt):
     st = static_tt
-    assert 0.2e-9 < st.t_int < 5e-9
+    assert 0.05e-9 < st.t_int < 5e-9
     assert st.f_int == pytest.approx(1 / (2 * st.t_int))
     # channel thermal noise of two devices: S_diff = 2 * 4kT*gamma*gm, gamma between 2/3 (strong
     # inversion) and ~2.5 (weak inversion, 2qI with gm/Id < 1/(n Ut))

@@ -3,6 +3,8 @@ checks read from its GDS; its C-only and R+C extractions are drop-in DUTs whose 
 tt; and every planted fault is caught by the check meant to catch it."""
 import pytest
 
+from fast_strobe.blocks.sense_amp.params import default
+
 from fast_strobe import sizing
 from fast_strobe.blocks.sense_amp import bench, layout
 from fast_strobe.blocks.sense_amp.layout import LayoutOptions
@@ -35,7 +37,8 @@ def test_clean_drc_both_decks(clean):
 def test_clean_lvs(clean):
     assert clean["lvs"]["verdict"] == "PASS", clean["lvs"]["reasons"]
     text = open(clean["lvs"]["report"]).read()
-    assert "sky130_fd_pr__cap_mim_m3_1 (3)" in text          # the three MIMs were compared
+    n_mim = 1 + (2 if default().cp_w > 0 else 0)               # CTAIL (+ CPP, CPN when drawn)
+    assert f"sky130_fd_pr__cap_mim_m3_1 ({n_mim})" in text     # every MIM was compared
     assert "Cell pin lists are equivalent." in text
 
 

@@ -17,10 +17,11 @@ ROWS = 16
 
 @pytest.fixture(scope="module")
 def runs():
-    """The sized replica and the planted fault 'replica pull-down halved', simulated side by side."""
+    """The sized replica and the planted fault "replica pull-down halved", side by side at ss (where the
+    window rejects it: regress.FAULT_CORNER)."""
     with ThreadPoolExecutor(2) as ex:
-        nom = ex.submit(bench.simulate, "tt", ROWS, 1.0, False, "replica_test_tt16")
-        half = ex.submit(bench.simulate, "tt", ROWS, 0.5, False, "replica_test_tt16_half")
+        nom = ex.submit(bench.simulate, "ss", ROWS, 1.0, False, "replica_test_ss16")
+        half = ex.submit(bench.simulate, "ss", ROWS, 0.5, False, "replica_test_ss16_half")
         return nom.result(), half.result()
 
 

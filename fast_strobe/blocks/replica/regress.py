@@ -10,6 +10,7 @@ from ... import spec as specmod
 from . import bench
 
 CORNERS = ("tt", "ss", "ff")
+FAULT_CORNER = "ss"
 SHORT = [(c, 16) for c in CORNERS] + [("ss", 64)]        # 64/ss: the read-access row
 FULL = [(c, n) for c in CORNERS for n in (16, 64, 128)]
 
@@ -36,13 +37,15 @@ def stage(full: bool) -> list[regress.Line]:
 
 
 def _fault_half_k(_scratch) -> tuple[bool, str]:
-    """Caught when the halved replica breaks the swing window where the sized one (same bench) holds it."""
+    """Caught when the halved replica breaks the swing window where the sized one (same bench) holds it: at
+    ss/16 rows (halving k adds ~35-45 % swing, the replica's fixed delays do not scale; tt/16 moves 128 ->
+    168 mV, still inside 180 mV, ss/16 moves 148 -> 196 mV; measured after iteration 2)."""
     row = specmod.load().row("swing_strobe")
-    nom = bench.simulate("tt", 16, 1.0, False, "replica_fault_nominal")
-    r = bench.simulate("tt", 16, 0.5, False, "replica_fault_half_k")
+    nom = bench.simulate(FAULT_CORNER, 16, 1.0, False, "replica_fault_nominal")
+    r = bench.simulate(FAULT_CORNER, 16, 0.5, False, "replica_fault_half_k")
     mv_nom = abs(nom.accesses[nom.measured].swing) * 1e3
     mv = abs(r.accesses[r.measured].swing) * 1e3
-    return row.margin(mv_nom) >= 0 > row.margin(mv), (f"swing_strobe tt/16 rows {mv:.1f} mV (k {r.k} of {r.k_design}); "
+    return row.margin(mv_nom) >= 0 > row.margin(mv), (f"swing_strobe {FAULT_CORNER}/16 rows {mv:.1f} mV (k {r.k} of {r.k_design}); "
                                                       f"sized {mv_nom:.1f} mV")
 
 

@@ -90,7 +90,8 @@ class LayoutOptions:
     no_guard_ring: the p+ ring around the input pair left out (layout check must fail).
     missize: M3B (CTAIL reset) drawn at 0.75 x W (LVS property error).
     open_net: the OUTN met1 channel segment in the latch-NMOS channel cut (LVS must fail).
-    spacing_cut_elsewhere: CPP/CPN capm drawn 0.60 um apart (< capm.2a 0.84: DRC must fail)."""
+    spacing_cut_elsewhere: the two halves of the precharge row (M4 | M5) drawn 0.20 um apart (< difftap.3
+    0.27: DRC must fail). (It was the CPP/CPN capm gap until iteration 2 removed the physical CP.)"""
     short_drains: bool = False
     latch_spacing_cut: bool = False
     no_guard_ring: bool = False
@@ -456,7 +457,7 @@ def _rows(p: SenseAmpParams, opts: LayoutOptions, xc: float) -> dict[str, Row]:
     rows["pre"] = Row("pre", [
         Chain([R("VDD", "rail"), G("VDD", "DP1", "rail"), R("VDD", "rail"), G("CLK", "M4"), R("DIP")], p.w_pre, lm),
         Chain([R("DIN"), G("CLK", "M5"), R("VDD", "rail"), G("VDD", "DP2", "rail"), R("VDD", "rail")], p.w_pre, lm)],
-        True, xc)
+        True, xc, gaps=[0.20] if opts.spacing_cut_elsewhere else None)
     # latch PMOS row: M8 || M9 only (M6/M7 and their dummies are the rotated latch-input block, latch_in_block)
     gap = 0.20 if opts.latch_spacing_cut else DIFF_SP
     rows["latp"] = Row("latp", [
@@ -922,7 +923,7 @@ def build(p: SenseAmpParams | None = None, opts: LayoutOptions | None = None) ->
 
     # ---- MIM capacitors on one met3 bottom plate (VSS) over the input pair ------------------------------
     y_drop = snap(yb + 0.45)
-    cp_gap = 0.60 if opts.spacing_cut_elsewhere else 0.90
+    cp_gap = 0.90
     cy0 = snap(y_drop + 0.30 + CAPM_CLEAR)
     if cp_side:
         cpp = (snap(xc - cp_gap / 2 - p.cp_w), cy0, snap(xc - cp_gap / 2), snap(cy0 + p.cp_l))

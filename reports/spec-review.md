@@ -113,12 +113,22 @@ Why: with the bitlines at VDD − swing/2 the dynamic bias stops the drains at V
 | replica k of N, 64 rows | 18 |  | swing = VDD(1−Vm)/k + Icell·t_SAE/C_BL → tt/ss/ff 116.8/122.4/116.3 mV (replica bitline loaded like the bitline, incl. a dummy SA input) |
 | replica k of N, 128 rows | 12 |  | swing = VDD(1−Vm)/k + Icell·t_SAE/C_BL → tt/ss/ff 120.3/120.0/124.1 mV (replica bitline loaded like the bitline, incl. a dummy SA input) |
 | read access 64 rows, ss (estimate) | 1.01 | ns | WL driver 2·FO4 + replica fire 128 ps + SAE path + CLK-to-Q + output 2·FO4 |
+| iteration 2: SA w_in | 11.04 |  | was 4.78; simulated iteration (reports/sa-iteration.md) |
+| iteration 2: SA l_in | 1.05 |  | was 1.53; simulated iteration (reports/sa-iteration.md) |
+| iteration 2: SA w_tail | 2 |  | was 0.42; simulated iteration (reports/sa-iteration.md) |
+| iteration 2: SA w_latch_in | 4 |  | was 2.0; simulated iteration (reports/sa-iteration.md) |
+| iteration 2: SA l_latch_in | 0.35 |  | was 1.0; simulated iteration (reports/sa-iteration.md) |
+| iteration 2: SA w_latch_p | 1.68 |  | was 0.84; simulated iteration (reports/sa-iteration.md) |
+| iteration 2: SA w_latch_n | 0.84 |  | was 0.42; simulated iteration (reports/sa-iteration.md) |
+| iteration 2: SA w_reset | 0.84 |  | was the default 0.42; simulated iteration (reports/sa-iteration.md) |
+| iteration 2: SA cp_phys_fF | 0 |  | was 34.7; simulated iteration (reports/sa-iteration.md) |
+| iteration 2: CTAIL as cap_mim_m3_1 | 34.45 | fF | 4.0 x 4.0 um; simulated iteration (reports/sa-iteration.md) |
 
 ## Sizes handed to the blocks
 
 ```
-sense amp  {'w_in': 4.78, 'l_in': 1.53, 'w_pre': 0.84, 'l_pre': 0.15, 'w_latch_p': 0.84, 'w_latch_n': 0.42, 'latch_in_model': 'sky130_fd_pr__pfet_01v8_lvt', 'w_latch_in': 2.0, 'l_latch_in': 1.0, 'cp_phys_fF': 34.7, 'l_latch': 0.15, 'w_tail': 0.42, 'l_tail': 0.15, 'w_dis': 0.84, 'l_dis': 0.15, 'cp_fF': 42.93}
-CTAIL      {'w': 4.0, 'l': 14.63, 'c_fF': 122.67, 'ratio': 0.35}
+sense amp  {'w_in': 11.04, 'l_in': 1.05, 'w_pre': 0.84, 'l_pre': 0.15, 'w_latch_p': 1.68, 'w_latch_n': 0.84, 'latch_in_model': 'sky130_fd_pr__pfet_01v8_lvt', 'w_latch_in': 4.0, 'l_latch_in': 0.35, 'cp_phys_fF': 0.0, 'l_latch': 0.15, 'w_tail': 2.0, 'l_tail': 0.15, 'w_dis': 0.84, 'l_dis': 0.15, 'cp_fF': 42.93, 'w_reset': 0.84}
+CTAIL      {'w': 4.0, 'l': 4.0, 'c_fF': 34.45, 'ratio': None}
 trim       {'bits': 4, 'sign': True, 'lsb_mV': 0.833, 'dc_lsb_fF': 0.562, 'range_mV': 12.5}
 bitcell    {'w_pd': 0.64, 'w_pg': 0.42, 'w_pu': 0.42, 'l': 0.15, 'l_pu': 0.8, 'l_pg': 1.4, 'c_bl_fF': 0.632, 'icell_uA': {'tt': 36.4, 'ss': 30.0, 'ff': 39.81}}
 replica    k = {16: 16, 64: 18, 128: 12}
