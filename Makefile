@@ -17,9 +17,11 @@ $(STAMP): pyproject.toml
 
 venv: $(STAMP)
 
-# The default macro's views. Milestone 1: the per-corner model files and the hand-analysis sizes
-# that every block generator reads; block netlists, GDS, LEF, Liberty and Verilog join as their
-# issues land (see README).
+# The default macro's views: the per-corner model files, the sizes, the leaf cells' GDS, and the default
+# macro (64 rows x 16 columns) with every view in build/macro_default (fast-strobe build; its GDS through
+# the Makefile it writes in its work directory).
+DEFAULT_ROWS ?= 64
+DEFAULT_COLS ?= 16
 build: $(STAMP)
 	mkdir -p build
 	$(PY) -m fast_strobe pdk > build/corners.txt
@@ -27,7 +29,8 @@ build: $(STAMP)
 	$(PY) -m fast_strobe netlist
 	$(PY) -m fast_strobe.blocks.sense_amp.layout --out build/sense_amp --no-sim > build/sense_amp.txt
 	$(PY) -m fast_strobe.blocks.bitcell.layout --out build/bitcell_layout > build/bitcell_layout.txt
-	@echo "built: build/pdk/*.spice build/sizing.json build/views/fs_sense_amp.spice build/sense_amp/*.gds build/bitcell_layout/"
+	$(PY) -m fast_strobe build --rows $(DEFAULT_ROWS) --cols $(DEFAULT_COLS) --out build/macro_default
+	@echo "built: build/pdk/*.spice build/sizing.json build/sense_amp/*.gds build/bitcell_layout/ build/macro_default/ (default macro: SPICE GDS LEF Liberty Verilog datasheet)"
 
 # CI: pytest (short forms), benches, spec check of the delivered blocks at tt/ss/ff, planted faults,
 # and the summary table (fast_strobe/regress.py).

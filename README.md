@@ -7,7 +7,7 @@ team asks for, with SPICE, GDS, LEF, Liberty per corner, behavioural Verilog and
 ## The two commands
 
 ```sh
-make        # creates .venv, installs the package, builds the default macro's views into build/
+make        # creates .venv, installs the package, builds the default macro (64 x 16) into build/macro_default/
 make test   # the short regression (what CI runs: .ci/run calls it)
 ```
 
@@ -31,19 +31,39 @@ analysis), `make spec` (strict spec check of `reports/figures.json`).
 | `fast_strobe/spec.py`, `figures.py` | `python -m fast_strobe spec [FIGURES]`: measured figures (`reports/figures.json`) against the table |
 | `tests/` | numbered levels as OpenRAM's: `test_0_*` PDK, `test_1_*` harness and spec, `test_2_*` sizing; `tests/cases/` our own test inputs |
 
-## Status
+## The compiler
+
+```sh
+fast-strobe build --rows R --cols C --out DIR      # or: python -m fast_strobe build ...
+```
+
+R rows (a multiple of 8 from 16 to 256; the replica column is sized and measured from 16 to 128 rows),
+C columns = sense amps (1 to 128). DIR receives `<cell>.spice`, `<cell>.gds` (built by make: the work
+directory's Makefile runs the tile and replica-column generators, Magic writes their GDS, then Magic joins
+them), `<cell>.lef`, `<cell>_{tt,ss,ff}.lib`, `<cell>.v`, `datasheet.md` with PNGs, `summary.json`
+(sign-off and time per stage); `<cell>` = `fs_periphery_r<R>_c<C>`. The build stages everything beside DIR
+and moves it in only when the macro's DRC (both decks) and LVS are clean, so a failure leaves DIR as it
+was. Bad input (sizes, an unwritable or non-directory DIR, a corrupted cache) is one line on stderr and exit
+status 2; a failed sign-off is exit status 1. Times: `reports/benchmarks-compiler.md` (128 × 64: 6.4 min on
+2 cores).
+
+Pins (LEF/Liberty/Verilog spelling): VDD VSS, SAE (clock: all sense amps), BL[i] BLB[i] (inputs of sense amp
+i), Q[i] QB[i], trim enables ENP_N/ENN_N/ENP/ENN[4i+b] (from the trim register, rtl/trim_reg.v), and the
+replica column's RBL_PRE_N, WLE in and RSAE out (the timing controller, rtl/timing_ctrl.v, turns RSAE into SAE).
+
+## Status (session 2)
 
 | issue | state |
 |---|---|
-| foundation (harness, corners, spec, hand analysis, spec review) | done: `make test` covers it |
-| sense amp schematic and benches | benches done (SRSAR offset in d_cosim, ramp, MC, CLK-to-Q, energy, kickback, noise); the design does **not** meet the table: see `reports/spec-review.md` (Feasibility) and `reports/sense-amp.md` |
-| sense-amp layout | flow done (Magic/KLayout DRC, netgen LVS, C and R+C extraction, layout checks, faults); being adapted to the current sizing |
-| bitcell / replica | bitcell schematic, margins and layout (DRC/LVS clean leaf, array, 16-cell column); column + replica read benches with the timing controller in d_cosim: swing in the window at 16/64/128 rows at tt/ss/ff; read access at 64 rows, ss 2.99 ns fails (the sense amp takes 1.82 ns of it); trim register RTL with Icarus tests |
-| trims, compiler | not started |
+| foundation | done |
+| sense amp schematic and benches | benches done; iteration 2 (`reports/sa-iteration.md`) decides at every corner; the table is still not met (CLK-to-Q at ss, energy, kickback, noise): see `reports/faults.md`, `reports/spec-check.txt` |
+| sense-amp layout | DRC/LVS clean at the iteration-2 sizes (5.82 µm wide, within two bitcell pitches), extracted benches (C-only offset/noise, R+C delay/energy/kickback) in sign-off |
+| bitcell / replica | bitcell, column, replica column layout (16/64/128 rows clean), swing and read access benches, 16×16 write/read pattern test at tt/ss/ff |
+| trims | complementary binary-length PMOS-varactor trim bank (schematic + layout clean), transfer bench, calibration from SAR measurements, extracted sign-off |
+| compiler | `fast-strobe build` with every view; 16×8, 64×32, 128×64 clean |
 
-CI grades the spec rows of the blocks listed as `delivered` in `spec/spec.toml`; the sense amp is not
-listed because its rows fail. Its benches still run in CI and their figures are printed in the summary
-table as OPEN (shown, not gating), so the state is visible on every run.
+CI grades the spec rows of the blocks listed as `delivered` in `spec/spec.toml`; rows of other blocks run
+and print as OPEN in the summary table (shown, not gating). `make signoff` is strict.
 
 Devices: sky130_fd_pr 1.8 V devices only: nfet_01v8, pfet_01v8, pfet_01v8_lvt (the latch inputs, chosen
 by the hand analysis because a standard-Vt PMOS cannot be turned on by the drain nodes at ss), cap_mim_m3_1.
