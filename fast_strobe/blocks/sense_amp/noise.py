@@ -225,17 +225,29 @@ def threshold(corner: str, dut: str | None = None, span: float = 20e-3, resoluti
     a forced 0 and once after a forced 1. Returns (v0, hysteresis): the mid-point of the two thresholds
     and their difference (threshold after 0 minus after 1)."""
     lo, hi = -span, span
-    for rnd in range(8):
+    widened = 0
+    for rnd in range(12):
         lv = np.linspace(lo, hi, points)
         step = lv[1] - lv[0]
         vids = [0.0] + [x for v in lv for x in (-FORCE, float(v), FORCE, float(v))]
         res = sim.run(tran_deck(corner, vids, dut), f"{group}_{corner}_r{rnd}")
         d = read_decisions(res, corner, len(vids))
         thr = []
+        out = False
         for after in (d[1::4], d[3::4]):       # after a forced 0, after a forced 1
             if after[0] or not after[-1]:
-                raise sim.SimulationError(res.deck, f"threshold outside [{lo * 1e3:.3f}, {hi * 1e3:.3f}] mV")
+                out = True
+                break
             thr.append(lv[int(np.argmax(after))] - step / 2)   # first level deciding 1
+        if out:
+            # a zoomed window can miss the threshold when the decision at a level depends on the cycles
+            # before the forced one (seen at ss and ff after iteration 2): widen it and look again
+            widened += 1
+            if widened > 3 or hi - lo > 2 * span:
+                raise sim.SimulationError(res.deck, f"threshold outside [{lo * 1e3:.3f}, {hi * 1e3:.3f}] mV")
+            w = hi - lo
+            lo, hi = lo - w, hi + w
+            continue
         if step <= resolution:
             return 0.5 * (thr[0] + thr[1]), thr[0] - thr[1]
         lo, hi = min(thr) - step, max(thr) + step

@@ -8,6 +8,10 @@
 * No noise sources (decision threshold search).
 {% endif %}
 {{ header }}
+* the noiseless decision must be repeatable to well under the 0.6 mV being measured: at the default
+* reltol=1e-3 the threshold moved by ~0.5 mV from one level to the next at ff (decisions not monotonic in
+* the input, seen after iteration 2); 1e-5 as in the offset benches
+.option reltol=1e-5 vntol=1e-8
 {{ dut }}
 VDD vdd 0 {{ vdd }}
 * rising edges at t_rise + k T, deliberately off the noise-source grid (a breakpoint landing on a
