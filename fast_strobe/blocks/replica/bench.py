@@ -135,8 +135,29 @@ def _sel_pwl(pl: Plan, row: int, vdd: float) -> str:
     return "PWL(" + " ".join(f"{t:.4e} {v}" for t, v in pts) + ")"
 
 
+def extracted_wire(rows: int) -> dict:
+    """Wiring capacitance (F) from our layouts, for the view "extracted": RBL from the C-only extraction of
+    the replica column for `rows` (its RBL net's wiring and couplings), BL/BLB from the C-only extraction of
+    the 16-cell bitcell column (wiring per cell x rows; the data column's periphery is not laid out, so its
+    share is not in it). Builds both layouts under build/ once per process."""
+    key = ("wire", rows)
+    if key not in _cache:
+        from ..bitcell import layout as bl_layout
+        from . import layout as rep_layout
+        rs = rep_layout.build(rows, pdk.BUILD / "replica_extracted" / f"rows{rows}")
+        bs = _cache.get("bitcell_column") or bl_layout.build_all(pdk.BUILD / "replica_extracted" / "bitcell", tiling=False)
+        _cache["bitcell_column"] = bs
+        if not rs.get("clean") or not bs.get("clean"):
+            raise sim.SimulationError(f"extracted_wire_{rows}", "a layout the extracted view needs is not clean")
+        _cache[key] = {"rbl": rs["rbl_cap_fF"]["extracted_wire"] * 1e-15,
+                       "bl": rows * bs["bl_cap_per_cell_fF"]["wire"] * 1e-15}
+    return _cache[key]
+
+
 def deck(corner: str, rows: int, k_scale: float = 1.0, full: bool = False,
-         p: ReadPathParams | None = None, extra_saves: tuple[str, ...] = ()) -> tuple[str, Plan]:
+         p: ReadPathParams | None = None, extra_saves: tuple[str, ...] = (),
+         wire: dict | None = None) -> tuple[str, Plan]:
+    """`wire`: {"bl": F, "rbl": F} wiring capacitances (the extracted view); None = the hand estimate."""
     c = pdk.corner(corner)
     p = p or default(rows, k_scale)
     pl = plan(corner, rows, full)
@@ -163,7 +184,10 @@ def deck(corner: str, rows: int, k_scale: float = 1.0, full: bool = False,
     text = sim.render(
         "blocks/replica/benches/read.sp.j2", corner=corner, rows=rows, what=what, header=header(corner),
         subckts=netlist.all_subckts(p), vdd=vdd, clk_pwl=[(f"{t:.4e}", v) for t, v in clk],
-        t_rst=T_RST, t_edge=T_EDGE, sel_src=sel, c_wire_fF=round(c_wire(rows) * 1e15, 3),
+        t_rst=T_RST, t_edge=T_EDGE, sel_src=sel,
+        c_wire_bl_fF=round((wire["bl"] if wire else c_wire(rows)) * 1e15, 3),
+        c_wire_rbl_fF=round((wire["rbl"] if wire else c_wire(rows)) * 1e15, 3),
+        wire_src="from our extracted layouts" if wire else "hand estimate per bitcell pitch",
         column=netlist.column_name(p), replica=netlist.replica_name(p),
         adc_in=list(ins), adc_out=[f"d_{n}" for n in ins], cosim_in=[f"d_{n}" for n in ins],
         cosim_out=[f"d_{n}" for n in outs], dac_out=list(outs), so=so,
@@ -258,13 +282,16 @@ def measure(res: sim.Result, corner: str, p: ReadPathParams, pl: Plan) -> Run:
 _cache: dict = {}
 
 
-def simulate(corner: str, rows: int, k_scale: float = 1.0, full: bool = False, group: str | None = None) -> Run:
-    """Run (once per process and arguments) and measure the read path."""
-    key = (corner, rows, float(k_scale), bool(full))
+def simulate(corner: str, rows: int, k_scale: float = 1.0, full: bool = False, group: str | None = None,
+             view: str = "schematic") -> Run:
+    """Run (once per process and arguments) and measure the read path. view "extracted": the wiring
+    capacitances from our extracted layouts (extracted_wire) instead of the hand estimate."""
+    key = (corner, rows, float(k_scale), bool(full), view)
     if key not in _cache:
         p = default(rows, k_scale)
-        text, pl = deck(corner, rows, k_scale, full, p)
-        name = group or f"replica_{corner}_{rows}_k{p.k}{'_full' if full else ''}"
+        wire = extracted_wire(rows) if view == "extracted" else None
+        text, pl = deck(corner, rows, k_scale, full, p, wire=wire)
+        name = group or f"replica_{corner}_{rows}_k{p.k}{'_full' if full else ''}{'_x' if wire else ''}"
         res = sim.run(text, name, timeout=3600)
         _cache[key] = measure(res, corner, p, pl)
     return _cache[key]
@@ -286,10 +313,10 @@ def _where(k_scale: float, record: bool, path) -> dict | None:
 
 
 def swing(corner: str, rows: int, k_scale: float = 1.0, full: bool = False, record: bool = True,
-          path=None) -> float:
+          path=None, view: str = "schematic") -> float:
     """|BL − BLB| (mV) at SAE rising 50 %, reading 0 from the far cell (after a warm-up read of a 1).
     Records swing_strobe; the swing of the warm-up read (the other polarity) rides along."""
-    r = simulate(corner, rows, k_scale, full)
+    r = simulate(corner, rows, k_scale, full, view=view)
     a = r.accesses[r.measured]
     if a.t_sae is None:
         raise sim.SimulationError(f"replica_{corner}_{rows}", "SAE never rose: the replica did not fire")
@@ -302,16 +329,16 @@ def swing(corner: str, rows: int, k_scale: float = 1.0, full: bool = False, reco
                      t_wl_to_sae_ps=round((a.t_sae - a.t_wl) * 1e12, 1) if a.t_wl else None)
         if r.k != r.k_design:
             extra["fault"] = f"replica pull-down k {r.k} of {r.k_design}"
-        figures.record("swing_strobe", BLOCK, corner, "schematic", mv, "mV", 1, _cmd(corner, rows, k_scale, full),
+        figures.record("swing_strobe", BLOCK, corner, view, mv, "mV", 1, _cmd(corner, rows, k_scale, full),
                        condition=f"rows={rows}", **extra, **where)
     return mv
 
 
 def read_access(corner: str = "ss", rows: int = 64, k_scale: float = 1.0, full: bool = False,
-                record: bool = True, path=None) -> float:
+                record: bool = True, path=None, view: str = "schematic") -> float:
     """CLK rising 50 % to Q 50 % (ns) reading the far cell's 0. Records read_access_64 (64 rows only).
     Raises NoDecision if Q does not move."""
-    r = simulate(corner, rows, k_scale, full)
+    r = simulate(corner, rows, k_scale, full, view=view)
     a = r.accesses[r.measured]
     if a.t_q is None:
         sae = "SAE fired" if a.t_sae else "SAE never fired"
@@ -321,7 +348,7 @@ def read_access(corner: str = "ss", rows: int = 64, k_scale: float = 1.0, full: 
     ns = a.access * 1e9
     where = _where(k_scale, record, path)
     if where is not None and rows == 64:
-        figures.record("read_access_64", BLOCK, corner, "schematic", ns, "ns", 1, _cmd(corner, rows, k_scale, full),
+        figures.record("read_access_64", BLOCK, corner, view, ns, "ns", 1, _cmd(corner, rows, k_scale, full),
                        condition=f"rows={rows}", ctrl_delay_ps=CTRL_DELAY[pdk.corner(corner).process] * 1e12,
                        clk_to_wl_en_ps=round((a.t_wl_en - a.t_clk) * 1e12, 1),
                        clk_to_sae_ps=round((a.t_sae - a.t_clk) * 1e12, 1), **where)

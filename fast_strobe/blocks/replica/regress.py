@@ -20,19 +20,25 @@ def _line(rid: str, corner: str, value: float | None, unit: str, note: str = "")
 
 
 def stage(full: bool) -> list[regress.Line]:
+    """Both views: "schematic" (hand wiring estimate) and "extracted" (wiring from our extracted replica
+    column and bitcell column, bench.extracted_wire)."""
     jobs = FULL if full else SHORT
+    for n in sorted({n for _, n in jobs}):
+        bench.extracted_wire(n)          # the layouts first (Magic), then the transients in parallel
+    runs = [(c, n, v) for c, n in jobs for v in ("schematic", "extracted")]
     with ThreadPoolExecutor(max_workers=sim.jobs()) as ex:
-        futs = {(c, n): ex.submit(bench.simulate, c, n, 1.0, full and (c, n) == ("ss", 64)) for c, n in jobs}
-        for f in futs.values():
+        futs = [ex.submit(bench.simulate, c, n, 1.0, full and (c, n) == ("ss", 64), None, v) for c, n, v in runs]
+        for f in futs:
             f.result()          # a simulation failure ends the stage (reported as a crashed stage)
     out = []
-    for c, n in jobs:
-        out.append(_line("swing_strobe", c, bench.swing(c, n, full=full and (c, n) == ("ss", 64)), "mV",
-                         f" ({n} rows)"))
-    try:
-        out.append(_line("read_access_64", "ss", bench.read_access("ss", 64, full=full), "ns"))
-    except bench.NoDecision:
-        out.append(_line("read_access_64", "ss", None, "ns", " (the sense amp did not decide)"))
+    for v in ("schematic", "extracted"):
+        for c, n in jobs:
+            out.append(regress.row_line("swing_strobe", c, bench.swing(c, n, full=full and (c, n) == ("ss", 64), view=v),
+                                        "mV", f" ({n} rows)", view=v))
+        try:
+            out.append(regress.row_line("read_access_64", "ss", bench.read_access("ss", 64, full=full, view=v), "ns", view=v))
+        except bench.NoDecision:
+            out.append(regress.row_line("read_access_64", "ss", None, "ns", view=v, none="the sense amp did not decide"))
     return out
 
 

@@ -13,10 +13,10 @@ VWD wd 0 0
 {% for i in range(rows) %}
 VSEL{{ i }} sel{{ i }} 0 {{ sel_src[i] }}
 {% endfor %}
-* --- wiring capacitance estimate (bench-level until extraction): {{ c_wire_fF }} fF on each of BL, BLB, RBL
-CWBL bl 0 {{ c_wire_fF }}f
-CWBLB blb 0 {{ c_wire_fF }}f
-CWRBL rbl 0 {{ c_wire_fF }}f
+* --- wiring capacitance ({{ wire_src }}): {{ c_wire_bl_fF }} fF on each of BL, BLB; {{ c_wire_rbl_fF }} fF on RBL
+CWBL bl 0 {{ c_wire_bl_fF }}f
+CWBLB blb 0 {{ c_wire_bl_fF }}f
+CWRBL rbl 0 {{ c_wire_rbl_fF }}f
 * --- the read path
 XCOL vdd vss pre_n wl_en we wd sae bl blb q qb wle {% for i in range(rows) %}sel{{ i }} {% endfor %}{{ column }}
 XREP vdd vss rbl_pre_n wle sae rbl {{ replica }}
