@@ -55,3 +55,49 @@ def test_trim_moves_the_offset_the_documented_way():
     from fast_strobe.blocks.trim import bench
     t = bench.transfer("tt", codes=(-4, 0, 4), group="test_trim_sign")
     assert t.at(4) - t.at(0) > 0.5e-3 and t.at(-4) - t.at(0) < -0.5e-3
+
+
+def test_bench_levels_are_what_the_trim_register_drives(tmp_path):
+    """The benches stand ideal sources in for rtl/trim_reg.v: their levels (params.levels) must be the
+    register's outputs for every signed code, loaded serially as the register is."""
+    import shutil
+    import subprocess
+    from fast_strobe import pdk
+    if not shutil.which("iverilog"):
+        pytest.skip("iverilog missing")
+    tb = tmp_path / "tb.v"
+    tb.write_text("""
+`timescale 1ps/1ps
+module tb;
+  reg sclk = 0, rst_n = 0, load = 0, sdi = 0;
+  wire os_sign, sdo; wire [3:0] os_mag, en_p_n, en_n_n, en_p, en_n; wire [2:0] rep;
+  trim_reg dut(.sclk(sclk), .rst_n(rst_n), .load(load), .sdi(sdi), .os_sign(os_sign), .os_mag(os_mag),
+               .rep(rep), .sdo(sdo), .en_p_n(en_p_n), .en_n_n(en_n_n), .en_p(en_p), .en_n(en_n));
+  integer code, i; reg [7:0] word; reg [3:0] mag;
+  initial begin
+    #5 rst_n = 1;
+    for (code = -15; code <= 15; code = code + 1) begin
+      mag = code < 0 ? -code : code;
+      word = {code < 0 ? 1'b1 : 1'b0, mag, 3'b100};
+      load = 1;
+      for (i = 7; i >= 0; i = i - 1) begin sdi = word[i]; #10 sclk = 1; #10 sclk = 0; end
+      #10 load = 0; #10;
+      $display("CODE %0d %b %b %b %b", code, en_p_n, en_n_n, en_p, en_n);
+    end
+    $finish;
+  end
+endmodule
+""")
+    out = tmp_path / "sim.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(out), str(pdk.REPO / "rtl" / "trim_reg.v"), str(tb)], check=True)
+    p = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, check=True)
+    seen = 0
+    for ln in p.stdout.splitlines():
+        if not ln.startswith("CODE"):
+            continue
+        _, c, *buses = ln.split()
+        lv = levels(int(c))
+        for name, bits in zip(("ENP_N", "ENN_N", "ENP", "ENN"), buses):
+            assert [int(ch) for ch in reversed(bits)] == [lv[f"{name}{b}"] for b in range(4)], (c, name)
+        seen += 1
+    assert seen == 31
