@@ -1,0 +1,71 @@
+// fs_periphery_r64_c16: behavioural model of the fast-strobe read periphery (16 sense amps, replica column for
+// 64 rows), written by fast_strobe.views.verilog. Delays (ns) from fs_periphery_r64_c16_tt.lib.
+// BL/BLB are 1-bit abstractions of the bitline pair: BL=1,BLB=0 reads 1; BL=0,BLB=1 reads 0; equal -> X.
+`timescale 1ns/1ps
+/* verilator lint_off UNUSEDSIGNAL */
+/* verilator lint_off UNUSEDPARAM */
+module fs_periphery_r64_c16 #(
+  parameter real T_CLKQ = 0.8033,      // SAE rising -> Q/QB
+  parameter real T_RSAE = 0.3396,      // WLE rising -> RSAE rising
+  parameter real T_RSAE_PRE = 0.8718   // RBL_PRE_N falling -> RSAE falling
+) (
+  inout  wire VDD,
+  inout  wire VSS,
+  input  wire SAE,
+  input  wire [15:0] BL,
+  input  wire [15:0] BLB,
+  output reg  [15:0] Q,
+  output reg  [15:0] QB,
+  input  wire [63:0] ENP_N,
+  input  wire [63:0] ENN_N,
+  input  wire [63:0] ENP,
+  input  wire [63:0] ENN,
+  input  wire RBL_PRE_N,
+  input  wire WLE,
+  output reg  RSAE
+);
+  localparam integer COLS = 16;
+  localparam integer BITS = 4;
+  integer i, j;
+
+  // decision of one sense amp from its 1-bit bitline pair: BL when the pair differs, else X
+  function automatic logic decide(input logic bl, input logic blb);
+    decide = ((bl ^ blb) === 1'b1) ? bl : 1'bx;
+  endfunction
+
+  initial begin
+    Q = {COLS{1'bx}};
+    QB = {COLS{1'bx}};
+    RSAE = 1'bx;
+  end
+
+  // sense amps: decide on SAE rising, hold (SR latch) through reset
+  always @(posedge SAE) begin
+    for (i = 0; i < COLS; i = i + 1) begin
+      Q[i] <= #(T_CLKQ) decide(BL[i], BLB[i]);
+      QB[i] <= #(T_CLKQ) ~decide(BL[i], BLB[i]);
+    end
+  end
+
+  // replica column: RBL discharges after WLE rises (precharge released), restored by RBL_PRE_N low
+  always @(posedge WLE) if (RBL_PRE_N === 1'b1) RSAE <= #(T_RSAE) 1'b1;
+  always @(negedge RBL_PRE_N) RSAE <= #(T_RSAE_PRE) 1'b0;
+
+  // trim enables: no function here. Codes trim_reg.v never makes: both sides enabled on one sense amp,
+  // or a true enable that is not the complement of its active-low one (the complementary bank needs both)
+  always @(ENP_N or ENN_N or ENP or ENN) begin
+    for (j = 0; j < COLS; j = j + 1) begin
+      if (ENP_N[j * BITS +: BITS] != {BITS{1'b1}} && ENN_N[j * BITS +: BITS] != {BITS{1'b1}})
+        $display("WARNING %m: sense amp %0d trim enables on both sides (ENP_N=%b ENN_N=%b) at %0t", j,
+                 ENP_N[j * BITS +: BITS], ENN_N[j * BITS +: BITS], $time);
+      if ((ENP[j * BITS +: BITS] ^ ENP_N[j * BITS +: BITS]) !== {BITS{1'b1}})
+        $display("WARNING %m: sense amp %0d trim ENP is not ~ENP_N (ENP_N=%b ENP=%b) at %0t", j,
+                 ENP_N[j * BITS +: BITS], ENP[j * BITS +: BITS], $time);
+      if ((ENN[j * BITS +: BITS] ^ ENN_N[j * BITS +: BITS]) !== {BITS{1'b1}})
+        $display("WARNING %m: sense amp %0d trim ENN is not ~ENN_N (ENN_N=%b ENN=%b) at %0t", j,
+                 ENN_N[j * BITS +: BITS], ENN[j * BITS +: BITS], $time);
+    end
+  end
+endmodule
+/* verilator lint_on UNUSEDPARAM */
+/* verilator lint_on UNUSEDSIGNAL */

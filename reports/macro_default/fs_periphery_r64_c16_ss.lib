@@ -1,0 +1,1042 @@
+/* fs_periphery_r64_c16: fast-strobe read periphery, 16 sense amps, replica column for 64 rows.
+   Characterized by fast_strobe.views.liberty with ngspice on the schematics at ss
+   (ss, -40 C, 1.62 V); sense-amp input difference 100 mV
+   around 1.56 V. Trim code 0. Internal power of SAE->Q is the energy per comparison
+   (both Q and QB switch), on Q only. */
+library (fs_periphery_r64_c16_ss) {
+  technology (cmos) ;
+  delay_model : table_lookup ;
+  time_unit : "1ns" ;
+  voltage_unit : "1V" ;
+  current_unit : "1mA" ;
+  pulling_resistance_unit : "1kohm" ;
+  leakage_power_unit : "1nW" ;
+  capacitive_load_unit (1, pf) ;
+  input_threshold_pct_rise : 50 ;
+  input_threshold_pct_fall : 50 ;
+  output_threshold_pct_rise : 50 ;
+  output_threshold_pct_fall : 50 ;
+  slew_lower_threshold_pct_rise : 10 ;
+  slew_upper_threshold_pct_rise : 90 ;
+  slew_lower_threshold_pct_fall : 10 ;
+  slew_upper_threshold_pct_fall : 90 ;
+  slew_derate_from_library : 1.0 ;
+  nom_process : 1.0 ;
+  nom_temperature : -40 ;
+  nom_voltage : 1.62 ;
+  voltage_map (VDD, 1.62) ;
+  voltage_map (VSS, 0.0) ;
+  operating_conditions (ss_m40C_1p62V) {
+    process : 1.0 ;
+    temperature : -40 ;
+    voltage : 1.62 ;
+    tree_type : balanced_tree ;
+  }
+  default_operating_conditions : ss_m40C_1p62V ;
+  lu_table_template (sae_q_tmpl) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.0200, 0.1000, 0.4000") ;
+    index_2 ("0.0020, 0.0100, 0.0400") ;
+  }
+  lu_table_template (wle_rsae_tmpl) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.0200, 0.1000, 0.4000") ;
+    index_2 ("0.0050, 0.0200, 0.0800") ;
+  }
+  power_lut_template (sae_q_ptmpl) {
+    variable_1 : input_transition_time ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.0200, 0.1000, 0.4000") ;
+    index_2 ("0.0020, 0.0100, 0.0400") ;
+  }
+  type (bus_16) {
+    base_type : array ;
+    data_type : bit ;
+    bit_width : 16 ;
+    bit_from : 15 ;
+    bit_to : 0 ;
+    downto : true ;
+  }
+  type (bus_64) {
+    base_type : array ;
+    data_type : bit ;
+    bit_width : 64 ;
+    bit_from : 63 ;
+    bit_to : 0 ;
+    downto : true ;
+  }
+  cell (fs_periphery_r64_c16) {
+    area : 0.0000 ;
+    is_macro_cell : true ;
+    dont_touch : true ;
+    dont_use : true ;
+    interface_timing : true ;
+    pg_pin (VDD) {
+      voltage_name : VDD ;
+      pg_type : primary_power ;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS ;
+      pg_type : primary_ground ;
+    }
+    pin (SAE) {
+      direction : input ;
+      clock : true ;
+      capacitance : 0.074660 ;
+      rise_capacitance : 0.074660 ;
+      fall_capacitance : 0.071634 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    bus (BL) {
+      bus_type : bus_16 ;
+      direction : input ;
+      capacitance : 0.056346 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    bus (BLB) {
+      bus_type : bus_16 ;
+      direction : input ;
+      capacitance : 0.051947 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    bus (ENP_N) {
+      bus_type : bus_64 ;
+      direction : input ;
+      capacitance : 0.001030 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      pin (ENP_N[0]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENP_N[1]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENP_N[2]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP_N[3]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP_N[4]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENP_N[5]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENP_N[6]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP_N[7]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP_N[8]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENP_N[9]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENP_N[10]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP_N[11]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP_N[12]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENP_N[13]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENP_N[14]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP_N[15]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP_N[16]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENP_N[17]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENP_N[18]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP_N[19]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP_N[20]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENP_N[21]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENP_N[22]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP_N[23]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP_N[24]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENP_N[25]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENP_N[26]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP_N[27]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP_N[28]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENP_N[29]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENP_N[30]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP_N[31]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP_N[32]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENP_N[33]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENP_N[34]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP_N[35]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP_N[36]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENP_N[37]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENP_N[38]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP_N[39]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP_N[40]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENP_N[41]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENP_N[42]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP_N[43]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP_N[44]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENP_N[45]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENP_N[46]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP_N[47]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP_N[48]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENP_N[49]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENP_N[50]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP_N[51]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP_N[52]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENP_N[53]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENP_N[54]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP_N[55]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP_N[56]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENP_N[57]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENP_N[58]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP_N[59]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP_N[60]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENP_N[61]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENP_N[62]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP_N[63]) {
+        capacitance : 0.001306 ;
+      }
+    }
+    bus (ENN_N) {
+      bus_type : bus_64 ;
+      direction : input ;
+      capacitance : 0.001030 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      pin (ENN_N[0]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENN_N[1]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENN_N[2]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN_N[3]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN_N[4]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENN_N[5]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENN_N[6]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN_N[7]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN_N[8]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENN_N[9]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENN_N[10]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN_N[11]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN_N[12]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENN_N[13]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENN_N[14]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN_N[15]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN_N[16]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENN_N[17]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENN_N[18]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN_N[19]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN_N[20]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENN_N[21]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENN_N[22]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN_N[23]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN_N[24]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENN_N[25]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENN_N[26]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN_N[27]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN_N[28]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENN_N[29]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENN_N[30]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN_N[31]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN_N[32]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENN_N[33]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENN_N[34]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN_N[35]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN_N[36]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENN_N[37]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENN_N[38]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN_N[39]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN_N[40]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENN_N[41]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENN_N[42]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN_N[43]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN_N[44]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENN_N[45]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENN_N[46]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN_N[47]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN_N[48]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENN_N[49]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENN_N[50]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN_N[51]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN_N[52]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENN_N[53]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENN_N[54]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN_N[55]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN_N[56]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENN_N[57]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENN_N[58]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN_N[59]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN_N[60]) {
+        capacitance : 0.000848 ;
+      }
+      pin (ENN_N[61]) {
+        capacitance : 0.000916 ;
+      }
+      pin (ENN_N[62]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN_N[63]) {
+        capacitance : 0.001306 ;
+      }
+    }
+    bus (ENP) {
+      bus_type : bus_64 ;
+      direction : input ;
+      capacitance : 0.001029 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      pin (ENP[0]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENP[1]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENP[2]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP[3]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP[4]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENP[5]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENP[6]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP[7]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP[8]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENP[9]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENP[10]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP[11]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP[12]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENP[13]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENP[14]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP[15]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP[16]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENP[17]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENP[18]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP[19]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP[20]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENP[21]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENP[22]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP[23]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP[24]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENP[25]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENP[26]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP[27]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP[28]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENP[29]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENP[30]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP[31]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP[32]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENP[33]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENP[34]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP[35]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP[36]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENP[37]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENP[38]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP[39]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP[40]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENP[41]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENP[42]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP[43]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP[44]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENP[45]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENP[46]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP[47]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP[48]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENP[49]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENP[50]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP[51]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP[52]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENP[53]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENP[54]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP[55]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP[56]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENP[57]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENP[58]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP[59]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENP[60]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENP[61]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENP[62]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENP[63]) {
+        capacitance : 0.001306 ;
+      }
+    }
+    bus (ENN) {
+      bus_type : bus_64 ;
+      direction : input ;
+      capacitance : 0.001029 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      pin (ENN[0]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENN[1]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENN[2]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN[3]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN[4]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENN[5]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENN[6]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN[7]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN[8]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENN[9]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENN[10]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN[11]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN[12]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENN[13]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENN[14]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN[15]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN[16]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENN[17]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENN[18]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN[19]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN[20]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENN[21]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENN[22]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN[23]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN[24]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENN[25]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENN[26]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN[27]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN[28]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENN[29]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENN[30]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN[31]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN[32]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENN[33]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENN[34]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN[35]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN[36]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENN[37]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENN[38]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN[39]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN[40]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENN[41]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENN[42]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN[43]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN[44]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENN[45]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENN[46]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN[47]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN[48]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENN[49]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENN[50]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN[51]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN[52]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENN[53]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENN[54]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN[55]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN[56]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENN[57]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENN[58]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN[59]) {
+        capacitance : 0.001306 ;
+      }
+      pin (ENN[60]) {
+        capacitance : 0.000847 ;
+      }
+      pin (ENN[61]) {
+        capacitance : 0.000915 ;
+      }
+      pin (ENN[62]) {
+        capacitance : 0.001050 ;
+      }
+      pin (ENN[63]) {
+        capacitance : 0.001306 ;
+      }
+    }
+    bus (Q) {
+      bus_type : bus_16 ;
+      direction : output ;
+      max_capacitance : 0.0400 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      timing () {
+        related_pin : "SAE" ;
+        timing_type : rising_edge ;
+        cell_rise(sae_q_tmpl) {
+          values( \
+        "1.06292, 1.37692, 2.46803", \
+        "1.04059, 1.35324, 2.44365", \
+        "1.04587, 1.35561, 2.44446" );
+        }
+        rise_transition(sae_q_tmpl) {
+          values( \
+        "0.18401, 0.55702, 1.96097", \
+        "0.18390, 0.55711, 1.96097", \
+        "0.18376, 0.55701, 1.96097" );
+        }
+        cell_fall(sae_q_tmpl) {
+          values( \
+        "0.89654, 0.97867, 1.20342", \
+        "0.87855, 0.95938, 1.18306", \
+        "0.89083, 0.96872, 1.19011" );
+        }
+        fall_transition(sae_q_tmpl) {
+          values( \
+        "0.11169, 0.21353, 0.57079", \
+        "0.10928, 0.21065, 0.56884", \
+        "0.10400, 0.20429, 0.56453" );
+        }
+      }
+      internal_power () {
+        related_pin : "SAE" ;
+        related_pg_pin : VDD ;
+        rise_power(sae_q_ptmpl) {
+          values( \
+        "0.08601, 0.08635, 0.08664", \
+        "0.08710, 0.08745, 0.08772", \
+        "0.09075, 0.09108, 0.09134" );
+        }
+        fall_power(sae_q_ptmpl) {
+          values( \
+        "0.08601, 0.08635, 0.08664", \
+        "0.08710, 0.08745, 0.08772", \
+        "0.09075, 0.09108, 0.09134" );
+        }
+      }
+    }
+    bus (QB) {
+      bus_type : bus_16 ;
+      direction : output ;
+      max_capacitance : 0.0400 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      timing () {
+        related_pin : "SAE" ;
+        timing_type : rising_edge ;
+        cell_rise(sae_q_tmpl) {
+          values( \
+        "1.03472, 1.34852, 2.43952", \
+        "1.01624, 1.32875, 2.41907", \
+        "1.02740, 1.33708, 2.42588" );
+        }
+        rise_transition(sae_q_tmpl) {
+          values( \
+        "0.18396, 0.55704, 1.96098", \
+        "0.18391, 0.55705, 1.96098", \
+        "0.18373, 0.55702, 1.96097" );
+        }
+        cell_fall(sae_q_tmpl) {
+          values( \
+        "0.92468, 1.00699, 1.23191", \
+        "0.90286, 0.98382, 1.20762", \
+        "0.90927, 0.98723, 1.20867" );
+        }
+        fall_transition(sae_q_tmpl) {
+          values( \
+        "0.11195, 0.21390, 0.57112", \
+        "0.10956, 0.21091, 0.56908", \
+        "0.10398, 0.20435, 0.56464" );
+        }
+      }
+    }
+    pin (RBL_PRE_N) {
+      direction : input ;
+      capacitance : 0.001469 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    pin (WLE) {
+      direction : input ;
+      capacitance : 0.037331 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    pin (RSAE) {
+      direction : output ;
+      max_capacitance : 0.0800 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      timing () {
+        related_pin : "WLE" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise(wle_rsae_tmpl) {
+          values( \
+        "0.41572, 0.44579, 0.55365", \
+        "0.44088, 0.47096, 0.57881", \
+        "0.50844, 0.53852, 0.64638" );
+        }
+        rise_transition(wle_rsae_tmpl) {
+          values( \
+        "0.03838, 0.09045, 0.30798", \
+        "0.03837, 0.09043, 0.30798", \
+        "0.03836, 0.09042, 0.30798" );
+        }
+      }
+      timing () {
+        related_pin : "RBL_PRE_N" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_fall(wle_rsae_tmpl) {
+          values( \
+        "1.45486, 1.48052, 1.55554", \
+        "1.48483, 1.51050, 1.58551", \
+        "1.59790, 1.62356, 1.69858" );
+        }
+        fall_transition(wle_rsae_tmpl) {
+          values( \
+        "0.03351, 0.06534, 0.18733", \
+        "0.03350, 0.06535, 0.18733", \
+        "0.03356, 0.06530, 0.18733" );
+        }
+      }
+    }
+  }
+}

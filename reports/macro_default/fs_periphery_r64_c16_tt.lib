@@ -1,0 +1,1042 @@
+/* fs_periphery_r64_c16: fast-strobe read periphery, 16 sense amps, replica column for 64 rows.
+   Characterized by fast_strobe.views.liberty with ngspice on the schematics at tt
+   (tt, 27 C, 1.8 V); sense-amp input difference 100 mV
+   around 1.74 V. Trim code 0. Internal power of SAE->Q is the energy per comparison
+   (both Q and QB switch), on Q only. */
+library (fs_periphery_r64_c16_tt) {
+  technology (cmos) ;
+  delay_model : table_lookup ;
+  time_unit : "1ns" ;
+  voltage_unit : "1V" ;
+  current_unit : "1mA" ;
+  pulling_resistance_unit : "1kohm" ;
+  leakage_power_unit : "1nW" ;
+  capacitive_load_unit (1, pf) ;
+  input_threshold_pct_rise : 50 ;
+  input_threshold_pct_fall : 50 ;
+  output_threshold_pct_rise : 50 ;
+  output_threshold_pct_fall : 50 ;
+  slew_lower_threshold_pct_rise : 10 ;
+  slew_upper_threshold_pct_rise : 90 ;
+  slew_lower_threshold_pct_fall : 10 ;
+  slew_upper_threshold_pct_fall : 90 ;
+  slew_derate_from_library : 1.0 ;
+  nom_process : 1.0 ;
+  nom_temperature : 27 ;
+  nom_voltage : 1.8 ;
+  voltage_map (VDD, 1.8) ;
+  voltage_map (VSS, 0.0) ;
+  operating_conditions (tt_27C_1p8V) {
+    process : 1.0 ;
+    temperature : 27 ;
+    voltage : 1.8 ;
+    tree_type : balanced_tree ;
+  }
+  default_operating_conditions : tt_27C_1p8V ;
+  lu_table_template (sae_q_tmpl) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.0200, 0.1000, 0.4000") ;
+    index_2 ("0.0020, 0.0100, 0.0400") ;
+  }
+  lu_table_template (wle_rsae_tmpl) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.0200, 0.1000, 0.4000") ;
+    index_2 ("0.0050, 0.0200, 0.0800") ;
+  }
+  power_lut_template (sae_q_ptmpl) {
+    variable_1 : input_transition_time ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.0200, 0.1000, 0.4000") ;
+    index_2 ("0.0020, 0.0100, 0.0400") ;
+  }
+  type (bus_16) {
+    base_type : array ;
+    data_type : bit ;
+    bit_width : 16 ;
+    bit_from : 15 ;
+    bit_to : 0 ;
+    downto : true ;
+  }
+  type (bus_64) {
+    base_type : array ;
+    data_type : bit ;
+    bit_width : 64 ;
+    bit_from : 63 ;
+    bit_to : 0 ;
+    downto : true ;
+  }
+  cell (fs_periphery_r64_c16) {
+    area : 0.0000 ;
+    is_macro_cell : true ;
+    dont_touch : true ;
+    dont_use : true ;
+    interface_timing : true ;
+    pg_pin (VDD) {
+      voltage_name : VDD ;
+      pg_type : primary_power ;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS ;
+      pg_type : primary_ground ;
+    }
+    pin (SAE) {
+      direction : input ;
+      clock : true ;
+      capacitance : 0.080236 ;
+      rise_capacitance : 0.080236 ;
+      fall_capacitance : 0.077621 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    bus (BL) {
+      bus_type : bus_16 ;
+      direction : input ;
+      capacitance : 0.053459 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    bus (BLB) {
+      bus_type : bus_16 ;
+      direction : input ;
+      capacitance : 0.050121 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    bus (ENP_N) {
+      bus_type : bus_64 ;
+      direction : input ;
+      capacitance : 0.001183 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      pin (ENP_N[0]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENP_N[1]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENP_N[2]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENP_N[3]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP_N[4]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENP_N[5]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENP_N[6]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENP_N[7]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP_N[8]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENP_N[9]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENP_N[10]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENP_N[11]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP_N[12]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENP_N[13]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENP_N[14]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENP_N[15]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP_N[16]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENP_N[17]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENP_N[18]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENP_N[19]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP_N[20]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENP_N[21]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENP_N[22]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENP_N[23]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP_N[24]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENP_N[25]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENP_N[26]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENP_N[27]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP_N[28]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENP_N[29]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENP_N[30]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENP_N[31]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP_N[32]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENP_N[33]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENP_N[34]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENP_N[35]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP_N[36]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENP_N[37]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENP_N[38]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENP_N[39]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP_N[40]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENP_N[41]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENP_N[42]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENP_N[43]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP_N[44]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENP_N[45]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENP_N[46]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENP_N[47]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP_N[48]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENP_N[49]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENP_N[50]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENP_N[51]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP_N[52]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENP_N[53]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENP_N[54]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENP_N[55]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP_N[56]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENP_N[57]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENP_N[58]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENP_N[59]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP_N[60]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENP_N[61]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENP_N[62]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENP_N[63]) {
+        capacitance : 0.001502 ;
+      }
+    }
+    bus (ENN_N) {
+      bus_type : bus_64 ;
+      direction : input ;
+      capacitance : 0.001183 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      pin (ENN_N[0]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENN_N[1]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENN_N[2]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENN_N[3]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN_N[4]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENN_N[5]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENN_N[6]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENN_N[7]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN_N[8]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENN_N[9]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENN_N[10]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENN_N[11]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN_N[12]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENN_N[13]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENN_N[14]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENN_N[15]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN_N[16]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENN_N[17]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENN_N[18]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENN_N[19]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN_N[20]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENN_N[21]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENN_N[22]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENN_N[23]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN_N[24]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENN_N[25]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENN_N[26]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENN_N[27]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN_N[28]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENN_N[29]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENN_N[30]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENN_N[31]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN_N[32]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENN_N[33]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENN_N[34]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENN_N[35]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN_N[36]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENN_N[37]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENN_N[38]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENN_N[39]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN_N[40]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENN_N[41]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENN_N[42]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENN_N[43]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN_N[44]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENN_N[45]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENN_N[46]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENN_N[47]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN_N[48]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENN_N[49]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENN_N[50]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENN_N[51]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN_N[52]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENN_N[53]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENN_N[54]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENN_N[55]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN_N[56]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENN_N[57]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENN_N[58]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENN_N[59]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN_N[60]) {
+        capacitance : 0.000972 ;
+      }
+      pin (ENN_N[61]) {
+        capacitance : 0.001048 ;
+      }
+      pin (ENN_N[62]) {
+        capacitance : 0.001207 ;
+      }
+      pin (ENN_N[63]) {
+        capacitance : 0.001502 ;
+      }
+    }
+    bus (ENP) {
+      bus_type : bus_64 ;
+      direction : input ;
+      capacitance : 0.001182 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      pin (ENP[0]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENP[1]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENP[2]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENP[3]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP[4]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENP[5]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENP[6]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENP[7]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP[8]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENP[9]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENP[10]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENP[11]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP[12]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENP[13]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENP[14]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENP[15]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP[16]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENP[17]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENP[18]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENP[19]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP[20]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENP[21]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENP[22]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENP[23]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP[24]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENP[25]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENP[26]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENP[27]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP[28]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENP[29]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENP[30]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENP[31]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP[32]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENP[33]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENP[34]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENP[35]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP[36]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENP[37]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENP[38]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENP[39]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP[40]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENP[41]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENP[42]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENP[43]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP[44]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENP[45]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENP[46]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENP[47]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP[48]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENP[49]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENP[50]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENP[51]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP[52]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENP[53]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENP[54]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENP[55]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP[56]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENP[57]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENP[58]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENP[59]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENP[60]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENP[61]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENP[62]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENP[63]) {
+        capacitance : 0.001502 ;
+      }
+    }
+    bus (ENN) {
+      bus_type : bus_64 ;
+      direction : input ;
+      capacitance : 0.001182 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      pin (ENN[0]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENN[1]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENN[2]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENN[3]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN[4]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENN[5]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENN[6]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENN[7]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN[8]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENN[9]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENN[10]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENN[11]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN[12]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENN[13]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENN[14]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENN[15]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN[16]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENN[17]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENN[18]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENN[19]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN[20]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENN[21]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENN[22]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENN[23]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN[24]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENN[25]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENN[26]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENN[27]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN[28]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENN[29]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENN[30]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENN[31]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN[32]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENN[33]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENN[34]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENN[35]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN[36]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENN[37]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENN[38]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENN[39]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN[40]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENN[41]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENN[42]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENN[43]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN[44]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENN[45]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENN[46]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENN[47]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN[48]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENN[49]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENN[50]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENN[51]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN[52]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENN[53]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENN[54]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENN[55]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN[56]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENN[57]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENN[58]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENN[59]) {
+        capacitance : 0.001502 ;
+      }
+      pin (ENN[60]) {
+        capacitance : 0.000971 ;
+      }
+      pin (ENN[61]) {
+        capacitance : 0.001047 ;
+      }
+      pin (ENN[62]) {
+        capacitance : 0.001206 ;
+      }
+      pin (ENN[63]) {
+        capacitance : 0.001502 ;
+      }
+    }
+    bus (Q) {
+      bus_type : bus_16 ;
+      direction : output ;
+      max_capacitance : 0.0400 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      timing () {
+        related_pin : "SAE" ;
+        timing_type : rising_edge ;
+        cell_rise(sae_q_tmpl) {
+          values( \
+        "0.60814, 0.79915, 1.45781", \
+        "0.61292, 0.80331, 1.46152", \
+        "0.66270, 0.85164, 1.50879" );
+        }
+        rise_transition(sae_q_tmpl) {
+          values( \
+        "0.12098, 0.35368, 1.23144", \
+        "0.12088, 0.35362, 1.23141", \
+        "0.12064, 0.35346, 1.23140" );
+        }
+        cell_fall(sae_q_tmpl) {
+          values( \
+        "0.52541, 0.58388, 0.74991", \
+        "0.53103, 0.58887, 0.75438", \
+        "0.58230, 0.63858, 0.80286" );
+        }
+        fall_transition(sae_q_tmpl) {
+          values( \
+        "0.08592, 0.16158, 0.43655", \
+        "0.08450, 0.16005, 0.43552", \
+        "0.08112, 0.15636, 0.43312" );
+        }
+      }
+      internal_power () {
+        related_pin : "SAE" ;
+        related_pg_pin : VDD ;
+        rise_power(sae_q_ptmpl) {
+          values( \
+        "0.12442, 0.12499, 0.12547", \
+        "0.12582, 0.12639, 0.12687", \
+        "0.13465, 0.13521, 0.13567" );
+        }
+        fall_power(sae_q_ptmpl) {
+          values( \
+        "0.12442, 0.12499, 0.12547", \
+        "0.12582, 0.12639, 0.12687", \
+        "0.13465, 0.13521, 0.13567" );
+        }
+      }
+    }
+    bus (QB) {
+      bus_type : bus_16 ;
+      direction : output ;
+      max_capacitance : 0.0400 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      timing () {
+        related_pin : "SAE" ;
+        timing_type : rising_edge ;
+        cell_rise(sae_q_tmpl) {
+          values( \
+        "0.60447, 0.79540, 1.45399", \
+        "0.60993, 0.80026, 1.45842", \
+        "0.66080, 0.84967, 1.50678" );
+        }
+        rise_transition(sae_q_tmpl) {
+          values( \
+        "0.12097, 0.35370, 1.23143", \
+        "0.12087, 0.35363, 1.23141", \
+        "0.12066, 0.35346, 1.23136" );
+        }
+        cell_fall(sae_q_tmpl) {
+          values( \
+        "0.52902, 0.58760, 0.75372", \
+        "0.53397, 0.59190, 0.75748", \
+        "0.58417, 0.64054, 0.80485" );
+        }
+        fall_transition(sae_q_tmpl) {
+          values( \
+        "0.08631, 0.16188, 0.43671", \
+        "0.08483, 0.16032, 0.43568", \
+        "0.08101, 0.15653, 0.43319" );
+        }
+      }
+    }
+    pin (RBL_PRE_N) {
+      direction : input ;
+      capacitance : 0.001609 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    pin (WLE) {
+      direction : input ;
+      capacitance : 0.040377 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    pin (RSAE) {
+      direction : output ;
+      max_capacitance : 0.0800 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      timing () {
+        related_pin : "WLE" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise(wle_rsae_tmpl) {
+          values( \
+        "0.30087, 0.32056, 0.38621", \
+        "0.31990, 0.33961, 0.40526", \
+        "0.35300, 0.37270, 0.43836" );
+        }
+        rise_transition(wle_rsae_tmpl) {
+          values( \
+        "0.03000, 0.06198, 0.20018", \
+        "0.02991, 0.06190, 0.20018", \
+        "0.02998, 0.06196, 0.20019" );
+        }
+      }
+      timing () {
+        related_pin : "RBL_PRE_N" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_fall(wle_rsae_tmpl) {
+          values( \
+        "0.82887, 0.84845, 0.90450", \
+        "0.85217, 0.87176, 0.92781", \
+        "0.92193, 0.94150, 0.99754" );
+        }
+        fall_transition(wle_rsae_tmpl) {
+          values( \
+        "0.02565, 0.04961, 0.14209", \
+        "0.02551, 0.04967, 0.14207", \
+        "0.02580, 0.04951, 0.14208" );
+        }
+      }
+    }
+  }
+}
