@@ -199,7 +199,7 @@ was changed under the running process); its rows below are from `python -m fast_
 | faults | missize -> LVS property error | DRC 0/0, LVS FAIL (1 property), checks ok | rejected | CAUGHT |
 | faults | open_net -> LVS | DRC 0/0, LVS FAIL (0 property), checks ok | rejected | CAUGHT |
 | faults | spacing_cut_elsewhere -> DRC (both decks) | DRC 7/1, LVS match (0 property), checks ok | rejected | CAUGHT |
-| faults | replica pull-down halved (k_scale 0.5) -> swing_strobe window | crashed: UndefinedError: 'wire_src' is undefined | rejected | MISSED |
+| faults | replica pull-down halved (k_scale 0.5) -> swing_strobe window | swing_strobe ss/16 rows 196.2 mV (k 8 of 16); sized 148.0 mV (re-run: `regress --full --only 'spec check' --faults 'replica pull-down'`; in the run above it crashed on the changed template) | rejected | CAUGHT |
 | faults | trim bank DIP-DIN bridged in layout -> trim bank LVS | LVS FAIL: netgen: Top level cell failed pin matching.; netlists do not | rejected | CAUGHT |
 | faults | trim bit 0 capacitor missing -> trim monotonic | monotonic False, DNL -1.00..+0.43 | rejected | CAUGHT |
 | faults | array cell stuck at 1 (cell (5, 9)) -> pattern 16x16 failures | pattern 16x16 tt checker_lo: 1 failing bits, at [(5, 9)] (planted (5, 9)) | rejected | CAUGHT |
