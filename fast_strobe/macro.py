@@ -29,7 +29,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import pdk
+from . import pdk, stopwatch
 
 GAP = 2.0            # replica column to tile (um)
 BUS_VDD = 1.2        # met3 VDD bus centre below the lower of the two blocks (um)
@@ -214,12 +214,7 @@ def signoff(rows: int, cols: int, work: Path, jobs: int) -> dict:
     sch = work / f"{cell}.spice"
     sch.write_text(spice(rows, cols))
     t = {}
-
-    def timed(k, f):
-        t0 = time.perf_counter()
-        r = f()
-        t[k] = round(time.perf_counter() - t0, 2)
-        return r
+    timed = stopwatch.into(t, 2)
 
     from .blocks.periphery.layout import extract_lvs
 
@@ -263,12 +258,7 @@ def build(rows: int, cols: int, out: Path, cell: str, corners=("tt", "ss", "ff")
     shutil.rmtree(work, ignore_errors=True)
     out = Path(out)
     secs: dict[str, float] = {}
-
-    def timed(k, f):
-        t0 = time.perf_counter()
-        r = f()
-        secs[k] = round(time.perf_counter() - t0, 2)
-        return r
+    timed = stopwatch.into(secs, 2)
 
     blocks = timed("layout (make: tile, replica, join)", lambda: assemble(rows, cols, work, jobs))
     so = timed("macro DRC x2 + LVS", lambda: signoff(rows, cols, work, jobs))

@@ -119,3 +119,8 @@ def stats(spice: Path) -> dict[str, int]:
         if k in c:
             c[k] += 1
     return c
+
+
+def subckts_only(spice_text: str) -> str:
+    """An extracted netlist as a bench `dut`: only its subcircuits (a trailing .end would end the deck)."""
+    return "\n".join(ln for ln in spice_text.splitlines() if not ln.strip().lower() == ".end")

@@ -30,6 +30,13 @@ def _plt():
     return plt
 
 
+def _save(plt, fig, path: Path) -> Path:
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+    return path
+
+
 def _get(records, figure, corner=None, view=None):
     return [r for r in records if r["figure"] == figure and (corner is None or r["corner"] == corner)
             and (view is None or r["view"] == view)]
@@ -49,11 +56,7 @@ def plot_offset_trim(records, out: Path) -> Path | None:
         ax.set_title(f"{r['corner']}: n={r['samples']}, worst {r['value']:.2f} mV (untrimmed {max(before):.1f})")
         ax.set_xlabel("Vos (mV)")
         ax.legend(fontsize=7)
-    fig.tight_layout()
-    p = out / "offset_trim.png"
-    fig.savefig(p, dpi=110)
-    plt.close(fig)
-    return p
+    return _save(plt, fig, out / "offset_trim.png")
 
 
 def plot_trim_transfer(records, out: Path) -> Path | None:
@@ -68,11 +71,7 @@ def plot_trim_transfer(records, out: Path) -> Path | None:
     ax.set_ylabel("Vos (mV)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
-    fig.tight_layout()
-    p = out / "trim_transfer.png"
-    fig.savefig(p, dpi=110)
-    plt.close(fig)
-    return p
+    return _save(plt, fig, out / "trim_transfer.png")
 
 
 def plot_swing(records, out: Path) -> Path | None:
@@ -94,11 +93,7 @@ def plot_swing(records, out: Path) -> Path | None:
     ax.set_ylabel("BL swing at SAE (mV)")
     ax.grid(alpha=0.3)
     ax.legend()
-    fig.tight_layout()
-    p = out / "swing_vs_rows.png"
-    fig.savefig(p, dpi=110)
-    plt.close(fig)
-    return p
+    return _save(plt, fig, out / "swing_vs_rows.png")
 
 
 def spec_table(records) -> list[str]:

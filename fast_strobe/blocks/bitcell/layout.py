@@ -50,7 +50,7 @@ import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from ... import sim
+from ... import sim, stopwatch
 from ...layout.tile import Canvas, snap, tcl
 from . import netlist
 from .params import BitcellParams, default
@@ -509,11 +509,7 @@ def build_all(out: Path, p: BitcellParams | None = None, opts: LayoutOptions | N
     times: dict[str, float] = {}
     t_all = time.perf_counter()
 
-    def timed(name, f):
-        t = time.perf_counter()
-        r = f()
-        times[name] = round(time.perf_counter() - t, 2)
-        return r
+    timed = stopwatch.into(times, 2)
 
     units = {"leaf": (leaf(p, opts), CELL, PORTS, netlist.subckt(p))}
     if tiling:

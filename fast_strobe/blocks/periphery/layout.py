@@ -44,6 +44,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ... import stopwatch
 from ...layout import drc, lvs, magic
 from ...layout.leaf import Leaf, Obstacles, covered, gap, u, um
 from ...layout.tile import Canvas, tcl
@@ -425,11 +426,7 @@ def build(cols: int, out: Path, jobs: int | None = None, sa: SenseAmpParams | No
     sch.write_text(netlist.subckt(cols, sa, tp))
     times["generate"] = time.perf_counter() - t0
 
-    def timed(name, fn):
-        t = time.perf_counter()
-        r = fn()
-        times[name] = time.perf_counter() - t
-        return r
+    timed = stopwatch.into(times)
 
     def do_lvs():
         lay = timed("extract", lambda: extract_lvs(out, cell))

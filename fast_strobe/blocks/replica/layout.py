@@ -39,7 +39,7 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from ... import sim
+from ... import sim, stopwatch
 from ...layout.tile import Canvas, snap, tcl
 from ..bitcell import layout as bl
 from ..bitcell import netlist as bc_netlist
@@ -498,11 +498,7 @@ def build(rows: int, out: Path, jobs: int | None = None, opts: ReplicaLayoutOpti
     times: dict[str, float] = {}
     t_all = time.perf_counter()
 
-    def timed(name, f):
-        t = time.perf_counter()
-        r = f()
-        times[name] = round(time.perf_counter() - t, 2)
-        return r
+    timed = stopwatch.into(times, 2)
 
     cv, name, info = timed("draw", lambda: layout(rows, opts, rp))
     gds = out / f"{name}.gds"

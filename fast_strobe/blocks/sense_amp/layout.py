@@ -45,6 +45,7 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from ... import stopwatch
 from . import netlist
 from .params import SenseAmpParams, default
 
@@ -1097,11 +1098,7 @@ def build_all(out: Path, p: SenseAmpParams | None = None, opts: LayoutOptions | 
     sch = out / "schematic.spice"
     sch.write_text(netlist.subckt(p))
 
-    def timed(name, f):
-        t = time.perf_counter()
-        r = f()
-        times[name] = time.perf_counter() - t
-        return r
+    timed = stopwatch.into(times)
 
     def do_lvs():
         lay = extract.extract(out, CELL, "lvs")

@@ -8,6 +8,7 @@ from ... import figures as figs
 from ... import regress
 from ... import sim
 from ... import spec as specmod
+from ...layout.extract import subckts_only as as_dut  # an extracted netlist as a bench dut
 from . import bench, netlist, params
 
 CORNERS = ("tt", "ss", "ff")
@@ -80,9 +81,6 @@ def _signoff(faults=()):
     return layout.signoff(out_dir=pdk.BUILD / name, faults=faults, extraction=not faults)
 
 
-def as_dut(spice_text: str) -> str:
-    """An extracted netlist as a bench `dut`: only its subcircuits (a trailing .end would end the deck)."""
-    return "\n".join(ln for ln in spice_text.splitlines() if not ln.strip().lower() == ".end")
 
 
 def layout_stage(full: bool) -> list[regress.Line]:

@@ -41,6 +41,6 @@ def trimmed_dut(code: int, corner: str, sa: SenseAmpParams | None = None, tp: Tr
 def extracted_cells(sa_spice: str, trim_spice: str) -> str:
     """Extracted sense amp + extracted trim bank as bench cells. The bank has no VSS pin: its extracted
     substrate node (Magic's VSUBS, the capacitances to the p-substrate) is tied to ground here."""
-    from ..sense_amp.regress import as_dut
-    bank = re.sub(r"\bVSUBS\b", "0", as_dut(trim_spice))
-    return as_dut(sa_spice) + "\n" + bank
+    from ...layout.extract import subckts_only
+    bank = re.sub(r"\bVSUBS\b", "0", subckts_only(trim_spice))
+    return subckts_only(sa_spice) + "\n" + bank
