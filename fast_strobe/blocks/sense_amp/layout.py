@@ -467,7 +467,7 @@ def _rows(p: SenseAmpParams, opts: LayoutOptions, xc: float) -> dict[str, Row]:
     # SR latch PMOS (NOR gates: series pairs share uncontacted nodes) and the CLK inverter PMOS
     rows["srp"] = Row("srp", [
         Chain([R("Q"), G("QB", "SQP2"), U("SQ1"), G("OUTN", "SQP1"), R("VDD", "rail"), G("OUTP", "SBP1"), U("SB1"),
-               G("Q", "SBP2"), R("QB")], p.w_logic_p, lm),
+               G("Q", "SBP2"), R("QB")], p.w_sr_p, lm),
         Chain([R("VDD", "rail"), G("CLK", "CKP"), R("CLKB")], p.w_logic_p, lm)], True, xc)
     # latch NMOS: dummy M12 M10 | M11 M13 dummy, one diffusion, the dummies on the end VSS regions
     if abs(p.w_latch_n - p.w_reset) > 1e-9:
@@ -479,7 +479,7 @@ def _rows(p: SenseAmpParams, opts: LayoutOptions, xc: float) -> dict[str, Row]:
     # SR latch NMOS (mirror-symmetric: OUTN/Q on the left, OUTP/QB on the right)
     rows["srn"] = Row("srn", [
         Chain([R("VSS", "rail"), G("OUTN", "SQN1"), R("Q"), G("QB", "SQN2"), R("VSS", "rail"), G("Q", "SBN2"), R("QB"),
-               G("OUTP", "SBN1"), R("VSS", "rail")], p.w_logic_n, lm)], False, xc)
+               G("OUTP", "SBN1"), R("VSS", "rail")], p.w_sr_n, lm)], False, xc)
     return rows
 
 

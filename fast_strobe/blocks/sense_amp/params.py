@@ -10,6 +10,21 @@ from functools import lru_cache
 from ... import pdk, sizing
 
 PAIR_FINGER_W_MAX = 1.40  # widest input-pair finger the layout draws (issue 4)
+DIFF_EXT = 0.29  # contacted source/drain length: licon 0.17 + 2 x 0.06 (poly spacing / diff enclosure)
+
+
+def junctions(w: float, nf: int = 1) -> str:
+    """ad/as/pd/ps of a device of total width `w` in `nf` fingers with contacted diffusions of DIFF_EXT
+    (regions 0..nf alternate source/drain; inner ones are shared by two fingers). Without them the
+    models carry no junction capacitance and the schematic under-reads energy and delay (issue 4)."""
+    wf = w / nf
+    a = {"s": 0.0, "d": 0.0}
+    per = {"s": 0.0, "d": 0.0}
+    for i in range(nf + 1):
+        k = "s" if i % 2 == 0 else "d"
+        a[k] += wf * DIFF_EXT
+        per[k] += 2 * DIFF_EXT + (wf if i in (0, nf) else 0.0)
+    return f"ad={a['d']:.4g} as={a['s']:.4g} pd={per['d']:.4g} ps={per['s']:.4g}"
 
 
 @dataclass(frozen=True)
@@ -38,6 +53,11 @@ class SenseAmpParams:
     cp_l: float = 2.0
     w_logic_n: float = 0.42
     w_logic_p: float = 0.84
+    w_sr_n: float = 0.42    # NOR SR latch devices (its speed is part of CLK-to-Q)
+    w_sr_p: float = 0.84
+    # source/drain junction areas on every MOS (junctions()): off in the signed-off schematic of iteration 2
+    # (its figures were measured without them); the feasibility study (explore.py) runs both
+    junctions: bool = False
     # layout dummies (issue 4): every terminal on VSS (NMOS) / VDD (PMOS); only supply capacitance
     dummies: bool = True
     # planted-fault options (generator-built faulty variants)
