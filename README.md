@@ -29,6 +29,7 @@ analysis), `make spec` (strict spec check of `reports/figures.json`).
 | `fast_strobe/sizing.py` | hand analysis as code: sizes every block from the limits in force |
 | `fast_strobe/review.py` | writes `reports/spec-review.md` (milestone-1 spec review) |
 | `fast_strobe/spec.py`, `figures.py` | `python -m fast_strobe spec [FIGURES]`: measured figures (`reports/figures.json`) against the table |
+| `fast_strobe/blocks/sense_amp/explore.py` | feasibility study of the sense-amp rows: pair / latch-input sweeps, coordinate search, node trace, energy split (`reports/sa-iteration-3.md`) |
 | `tests/` | numbered levels as OpenRAM's: `test_0_*` PDK, `test_1_*` harness and spec, `test_2_*` sizing; `tests/cases/` our own test inputs |
 
 ## The compiler
@@ -51,12 +52,12 @@ Pins (LEF/Liberty/Verilog spelling): VDD VSS, SAE (clock: all sense amps), BL[i]
 i), Q[i] QB[i], trim enables ENP_N/ENN_N/ENP/ENN[4i+b] (from the trim register, rtl/trim_reg.v), and the
 replica column's RBL_PRE_N, WLE in and RSAE out (the timing controller, rtl/timing_ctrl.v, turns RSAE into SAE).
 
-## Status (session 2)
+## Status (session 3)
 
 | issue | state |
 |---|---|
 | foundation | done |
-| sense amp schematic and benches | benches done; iteration 2 (`reports/sa-iteration.md`) decides at every corner; the table is still not met (CLK-to-Q at ss, energy, kickback, noise): see `reports/faults.md`, `reports/spec-check.txt` |
+| sense amp schematic and benches | benches done; iteration 2 (`reports/sa-iteration.md`) decides at every corner; the table is still not met (CLK-to-Q at ss, energy, kickback, noise): see `reports/faults.md`, `reports/spec-check.txt`. Session 3: the rows conflict for this topology at the bitline common mode (`reports/sa-iteration-3.md`: drain overshoot above VDD from the pair's channel charge, σ(Vos) at ff vs energy at ff, no candidate near 300 ps at ss); waiting for a decision on topology / common mode / rows |
 | sense-amp layout | DRC/LVS clean at the iteration-2 sizes (5.82 µm wide, within two bitcell pitches), extracted benches (C-only offset/noise, R+C delay/energy/kickback) in sign-off |
 | bitcell / replica | bitcell, column, replica column layout (16/64/128 rows clean), swing and read access benches, 16×16 write/read pattern test at tt/ss/ff |
 | trims | complementary binary-length PMOS-varactor trim bank (schematic + layout clean), transfer bench, calibration from SAR measurements, extracted sign-off |
