@@ -109,7 +109,9 @@ above has it on.
 
 - An input common mode the pair can be biased at (the reference runs at 0.9 V): VS would start low, the
   dynamic bias would work with a small CTAIL, and the drain floor would sit far below the latch trip.
-  Needs a bitline-to-sense-amp coupling or a different precharge level.
+  Needs a bitline-to-sense-amp coupling or a different precharge level, and a sizing of its own: the
+  signed-off sizes at Vcm = VDD/2 did not decide at ss at all (a what-if run with the benches' common mode
+  patched to 0.5·VDD, junctions on; not kept), so this lever is untested, not shown to work.
 - The mirror form of the topology (PMOS pair, drains pre-discharged) suits a common mode near VDD, but the
   brief names drains precharged to VDD.
 - Or the rows to trade: at the signed-off point (reports/spec-check.txt, schematic) σ and |mean| hold at
