@@ -25,11 +25,21 @@ def runs():
         return nom.result(), half.result()
 
 
-def test_k_comes_from_the_sizing_and_the_fault_halves_it():
+def test_k_comes_from_the_sizing_with_room_for_the_trim_and_the_fault_halves_it():
+    """At the reset code the count is the sized k where three trim steps above it fit in the column (64,
+    128 rows); at 16 rows the sized k is the whole column, so the reset count is 3 below it and the top
+    code is the whole column. The fault takes its cells from the always-on group."""
     k = sizing.cached().replica["k"]
+    assert (default(16).k_design, default(16).rep_step, default(16).k_at(7)) == (16 - 3, 1, 16) and k[16] == 16
+    for n in (64, 128):
+        p = default(n)
+        assert p.k == p.k_design == k[n] and p.rep_step == max(1, round(k[n] / 8))
+        assert p.k_cells == k[n] + 3 * p.rep_step <= n
     for n in (16, 64, 128):
-        assert default(n).k == default(n).k_design == k[n]
-        assert default(n, k_scale=0.5).k == k[n] // 2 and default(n, k_scale=0.5).k_design == k[n]
+        p, f = default(n), default(n, k_scale=0.5)
+        assert [p.k_at(c) for c in range(8)] == [p.k_base + p.rep_step * c for c in range(8)]
+        assert f.k == p.k_design - min(p.k_base, p.k_design - p.k_design // 2) and f.k_design == p.k_design
+    assert default(16, k_scale=0.5).k == default(16).k_design // 2
     lo, hi = sorted((k[16], k[64]))
     assert lo <= k_sized(40) <= hi  # interpolated between the sized heights
 
@@ -46,10 +56,17 @@ def test_netlists_use_kit_devices_only_and_wire_k_pull_downs():
                          netlist.CELL, netlist.REPLICA_CELL, "fs_sense_amp"), ln
     cells = re.findall(r"^XRC\d+ (\S+) \S+ (\S+) \S+ \S+ (\S+) (\S+) " + netlist.REPLICA_CELL, text, re.M)
     assert len(cells) == ROWS and all(bl == "RBL" for bl, *_ in cells)
-    active = [c for c in cells if c[1] == "RWL"]
-    assert len(active) == p.k == p.k_design // 2
-    assert all((gl, gr) == ("VDD", "VSS") for _, _, gl, gr in active)           # Q forced to 0
-    assert all((wl, gl) == ("VSS", "VSS") for _, wl, gl, _ in cells if wl != "RWL")  # off, Q = 1
+    # always-on cells on RWL (less the fault's), trim group b's on RWL<b>, every other cell off
+    on = {wl: sum(1 for c in cells if c[1] == wl) for wl in ("RWL", "RWL0", "RWL1", "RWL2")}
+    assert on == {"RWL": p.k_base - p.base_drop, "RWL0": p.groups[0], "RWL1": p.groups[1], "RWL2": p.groups[2]}
+    assert p.base_drop > 0 and p.k == p.k_design // 2
+    assert all((gl, gr) == ("VDD", "VSS") for _, wl, gl, gr in cells if wl != "VSS")   # Q forced to 0
+    assert all((wl, gl) == ("VSS", "VSS") for _, wl, gl, _ in cells if wl not in on)  # off, Q = 1
+    # the trim code is the replica's input: a driver per group, sized for it, gated by its REP bit
+    assert re.search(r"^\.subckt \S+ VDD VSS RBL_PRE_N WLE SAE RBL REP0 REP1 REP2$", text, re.M)
+    for b, m in enumerate(p.groups):
+        assert re.search(rf"^XRD{b}NB RD{b}_x REP{b} VSS VSS \S+ w=\S+ l=\S+ m={m} ", text, re.M)
+        assert re.search(rf"^XRI{b}N RWL{b} RWLB{b} VSS VSS \S+ w=\S+ l=\S+ m={m} ", text, re.M)
 
 
 def test_replica_bitline_is_loaded_like_the_bitline():
@@ -97,3 +114,24 @@ def test_sense_amp_reads_the_zero_at_tt(runs):
     assert a.t_q is not None and a.t_q > a.t_sae               # Q falls, after the strobe
     warm = nom.accesses[0]
     assert warm.q_expect == 1 and warm.swing > 0              # the warm-up read of row 0's 1
+
+
+def test_replica_trim_choice_reads_only_the_sweep():
+    """The calibration picks the code nearest the middle of the swing window (a tie goes to the larger
+    code: the earlier strobe); a sweep whose swing rises with the code is not monotonic."""
+    from fast_strobe.blocks.replica import trim
+    lo, hi = trim.window()
+    mid = (lo + hi) / 2
+    s = trim.Sweep("tt", 64, "schematic", {0: mid + 40, 1: mid + 10, 2: mid - 10, 3: mid - 30}, {c: 10 + 2 * c for c in range(4)})
+    assert trim.choose(s) == 2 and s.monotonic
+    s.swing[1] = mid + 50
+    assert not s.monotonic
+    assert trim.choose(trim.Sweep("tt", 16, "schematic", {0: None, 7: hi + 5}, {})) == 7
+
+
+def test_replica_trim_moves_the_swing_the_documented_way(runs):
+    """More pull-down cells (higher code) fire SAE earlier: less swing. Code 7 at 16 rows is the whole column."""
+    nom, _ = runs
+    top = bench.simulate("ss", ROWS, 1.0, False, "replica_test_ss16_code7", "schematic", 7)
+    assert top.k == ROWS and nom.k == default(ROWS).k_design
+    assert abs(top.accesses[top.measured].swing) < abs(nom.accesses[nom.measured].swing) - 5e-3

@@ -24,7 +24,11 @@ def test_generator_is_pure_and_on_the_bitcell_pitch():
     g = bl.geometry(bl.default())
     assert ia["W"] == g.W and ia["cell_H"] == g.H
     x0, _, x1, _ = a.bbox()
-    assert x0 >= -0.2 and x1 <= g.W + 0.2           # periphery at the column's pitch (only pads overhang)
+    # the column on the bitcell's pitch (only pads overhang); the periphery's extra met2 tracks for the
+    # replica trim's nets left of it
+    col = [r for r in a.rects if r[2] >= 0 and r[0] not in ("metal2",)]
+    assert min(r[1] for r in col) >= -0.2 and max(r[3] for r in col) <= g.W + 0.2
+    assert x0 >= -(layout.EXTRA_SLOTS * layout.TRIM_SLOT_PITCH + 0.2) and x1 <= g.W + 0.2
     # default bitcell geometry untouched by the replica variants
     c, _ = bl.cell()
     r, _ = bl.replica_cell(active=True)
@@ -41,11 +45,12 @@ def test_lvs_matches_with_sizes(clean):
     assert clean["lvs"] == "PASS", clean["lvs_reasons"]
     text = open(clean["lvs_report"]).read()
     assert "Circuits match uniquely." in text and "property error" not in text.lower()
-    assert clean["k"] == params.k_sized(ROWS)
+    p = params.default(ROWS)
+    assert (clean["k"], clean["drawn"]["groups"], clean["drawn"]["k_base"]) == (p.k, p.groups, p.k_base)
 
 
 def test_ports_on_metal_in_order(clean):
-    assert extract.ports(clean["c_spice"], clean["cell"]) == layout.PORTS
+    assert extract.ports(clean["c_spice"], clean["cell"]) == layout.PORTS + ["REP0", "REP1", "REP2"]
 
 
 def test_rbl_cap_extracted(clean):
@@ -63,5 +68,7 @@ def test_fault_missized_pull_down_is_an_lvs_property_error(tmp_path_factory):
 
 
 def test_fault_row_must_be_active():
+    rp = params.default(16)          # rows 13.. are off at 16 rows (16 - 3 cells wired to pull down)
+    layout.column(rp, ReplicaLayoutOptions(missize_pd_row=2))
     with pytest.raises(ValueError):
-        layout.column(8, 2, ReplicaLayoutOptions(missize_pd_row=5))
+        layout.column(rp, ReplicaLayoutOptions(missize_pd_row=rp.k_cells))

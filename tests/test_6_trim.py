@@ -17,14 +17,15 @@ def test_enables_follow_the_register_decode():
 
 
 def test_bank_is_complementary_with_binary_length_differences():
-    """Every enable net gates one varactor on each node; per pair the long device sits on the sign's node
+    """Every enable net is the channel of one varactor on each node; per pair the long device sits on the sign's node
     when selected (EN<s>_N) and on the other node when not (EN<s>); lengths differ by a binary series."""
     p = TrimParams()
     text = netlist.subckt(p)
-    dev = re.findall(r"^X(\w+) (DI[PN]) (EN\w+) \2 VDD \S+ w=(\S+) l=(\S+) m=1 mult=1$", text, re.M)
+    # NMOS varactors: gate on a drain node, source and drain on the enable, body VSS
+    dev = re.findall(r"^X(\w+) (EN\w+) (DI[PN]) \2 VSS sky130_fd_pr__nfet_01v8 w=(\S+) l=(\S+) m=1 mult=1$", text, re.M)
     assert len(dev) == 32
     by_gate = {}
-    for _, node, gate, w, l in dev:
+    for _, gate, node, w, l in dev:
         by_gate.setdefault(gate, {})[node] = float(l)
     assert len(by_gate) == 16 and all(set(v) == {"DIP", "DIN"} for v in by_gate.values())
     for i in range(4):
@@ -32,7 +33,7 @@ def test_bank_is_complementary_with_binary_length_differences():
             assert by_gate[f"EN{s}_N{i}"] == {f"DI{s}": p.l_big(i), f"DI{o}": p.l_u}
             assert by_gate[f"EN{s}{i}"] == {f"DI{s}": p.l_u, f"DI{o}": p.l_big(i)}
     d = [p.l_big(i) - p.l_u for i in range(4)]
-    assert all(1.8 < d[i + 1] / d[i] < 2.3 for i in range(3))     # binary (with the measured correction)
+    assert all(abs(d[i + 1] / d[i] - 2) < 1e-6 for i in range(3))     # binary
     # each node carries one device of every pair in any state: the same total gate length for every code
     for code in (-15, -6, 0, 1, 9, 15):
         lv = levels(code)
@@ -101,3 +102,15 @@ endmodule
             assert [int(ch) for ch in reversed(bits)] == [lv[f"{name}{b}"] for b in range(4)], (c, name)
         seen += 1
     assert seen == 31
+
+
+def test_cost_bench_ties_the_enables_as_the_register_drives_them():
+    """trim.cost drives the enables from the DUT's own VDD/VSS (the charge they draw is then counted)."""
+    from fast_strobe.blocks.trim import cost
+    from fast_strobe.blocks.trim.params import ports
+    for code in (0, 5, -15):
+        ln = next(x for x in cost.tied_dut(code).splitlines() if x.startswith("XTRIM "))
+        nets = ln.split()[1:-1]
+        lv = levels(code)
+        assert nets[:3] == ["VSS", "DIP", "DIN"]
+        assert nets[3:] == [("VDD" if lv[p] else "VSS") for p in ports()[3:]]

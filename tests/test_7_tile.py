@@ -23,7 +23,7 @@ def test_netlist_pins_and_wiring():
     for i in range(2):
         assert re.search(rf"^XSA{i} VDD VSS SAE BL_{i} BLB_{i} Q_{i} QB_{i} OUTP_{i} OUTN_{i} DIP_{i} DIN_{i} fs_sense_amp$",
                          text, re.M)
-        assert re.search(rf"^XTRIM{i} VDD DIP_{i} DIN_{i} ENP_N_{i}_0 .* ENN_N_{i}_3 ENP_{i}_0 .* ENN_{i}_3 fs_trim_bank$",
+        assert re.search(rf"^XTRIM{i} VSS DIP_{i} DIN_{i} ENP_N_{i}_0 .* ENN_N_{i}_3 ENP_{i}_0 .* ENN_{i}_3 fs_trim_bank$",
                          text, re.M)
     assert all(re.fullmatch(r"[A-Z_0-9]+", p) for p in netlist.ports(8))
 

@@ -15,7 +15,7 @@ from fast_strobe.views import lef, liberty, verilog
 RTL_TESTS = pdk.REPO / "rtl" / "tests"
 SA_PINS = {"VDD": "INOUT", "VSS": "INOUT", "CLK": "INPUT", "INP": "INPUT", "INN": "INPUT", "Q": "OUTPUT",
            "QB": "OUTPUT", "OUTP": "OUTPUT", "OUTN": "OUTPUT", "DIP": "INOUT", "DIN": "INOUT"}
-TRIM_PINS = {"VDD": "INOUT", "DIP": "INOUT", "DIN": "INOUT",
+TRIM_PINS = {"VSS": "INOUT", "DIP": "INOUT", "DIN": "INOUT",
              **{f"EN{s}{n}{i}": "INPUT" for n in ("_N", "") for s in "PN" for i in range(4)}}
 needs = lambda tool: pytest.mark.skipif(not shutil.which(tool), reason=f"{tool} missing")  # noqa: E731
 

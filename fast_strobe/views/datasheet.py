@@ -108,6 +108,39 @@ def spec_table(records) -> list[str]:
     return L
 
 
+def rep_trim_table(records) -> list[str]:
+    """Replica trim: the swing at every code (pull-down count) and the calibrated code, per height and corner."""
+    recs = sorted(_get(records, "rep_trim_swing"), key=lambda r: (r["view"], int(r["condition"].split("=")[1]),
+                                                                   CORNERS.index(r["corner"]) if r["corner"] in CORNERS else 9))
+    if not recs:
+        return ["(no replica-trim sweep recorded)"]
+    codes = sorted({int(c) for r in recs for c in r["sweep_mV"]})
+    L = ["| view | rows | corner | " + " | ".join(f"code {c}" for c in codes) + " | chosen | swing at chosen |",
+         "|---|---|---|" + "---|" * len(codes) + "---|---|"]
+    for r in recs:
+        sw = r["sweep_mV"]
+        cells = [("—" if sw.get(str(c)) is None else f"{sw[str(c)]:.0f}") + (f" (k {r['k_per_code'][str(c)]})" if str(c) in r["k_per_code"] else "")
+                 if str(c) in sw else "" for c in codes]
+        L.append(f"| {r['view']} | {r['condition'].split('=')[1]} | {r['corner']} | " + " | ".join(cells)
+                 + f" | {r['code']} | {r['value']:.1f} mV |")
+    return L
+
+
+def trim_cost_table(records) -> list[str]:
+    """What the offset-trim bank costs the sense amp (trim.cost): CLK-to-Q and energy alone and with the bank."""
+    L = ["| corner | CLK-to-Q alone | code 0 | code +15 | code −15 | energy alone | code 0 | code +15 | code −15 |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        d, e = _get(records, "trim_cost_clkq", c), _get(records, "trim_cost_energy", c)
+        if not e:
+            continue
+        e = e[0]
+        dl = (f"{d[0]['alone_ps']:.0f} ps | " + " | ".join(f"{d[0][f'code{k}_ps']:.0f} ps" for k in ("+0", "+15", "-15"))
+              if d else "not recorded (no decision at some code) | | | ")
+        L.append(f"| {c} | {dl} | {e['alone_fJ']:.0f} fJ | " + " | ".join(f"{e[f'code{k}_fJ']:.0f} fJ" for k in ("+0", "+15", "-15")) + " |")
+    return L if len(L) > 2 else ["(no trim-cost measurement recorded)"]
+
+
 def paper_table(records) -> list[str]:
     L = ["| figure | paper (180 nm, Vcm 0.9 V) | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for rid, ref in PAPER.items():
@@ -130,6 +163,12 @@ def write(out: Path, cell: str, rows: int, cols: int, records: list[dict] | None
     if facts:
         L += ["## Macro", "", "| item | value |", "|---|---|"] + [f"| {k} | {v} |" for k, v in facts.items()] + [""]
     L += ["## Specification", ""] + spec_table(records) + [""]
+    L += ["## Replica trim (swing at strobe, mV, reading 0 from the far cell)", "",
+          "The 3-bit code (REP2..0) sets how many replica cells pull the replica bitline down; the calibration "
+          "picks, per corner and height, the code nearest the middle of the swing window.", ""] + rep_trim_table(records) + [""]
+    L += ["## What the offset-trim bank costs the sense amp (20 mV input, schematic)", "",
+          "The sense-amp rows above are measured without the bank; this is the bank's load at three codes.", ""] \
+        + trim_cost_table(records) + [""]
     L += ["## Beside the reference paper (another node: compared, not graded)", ""] + paper_table(records) + [""]
     L += ["## Plots", ""]
     made = {"Offset before and after trim": plot_offset_trim(records, out),

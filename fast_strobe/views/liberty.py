@@ -14,11 +14,11 @@ characterize(corner, cols, rows, workdir) runs, in parallel (sim.run_many):
                 rises with slew SLEWS[i], RSAE loaded by LOADS_R[j]; then WLE falls and RBL_PRE_N falls
                 (slew SLEWS[i]): WLE 50 % -> RSAE 50 % rising (positive unate), RBL_PRE_N 50 % falling ->
                 RSAE 50 % falling (negative unate); from the middle point the WLE and RBL_PRE_N gate charge.
-  trimcap       the complementary trim bank alone (ports trim.params.ports()), drains at VDD (their reset
+  trimcap       the complementary trim bank alone (ports trim.params.ports(), VSS on ground), drains at VDD (their reset
                 level), every enable at its code-0 level (trim.params.levels(0): ENP_N/ENN_N high, ENP/ENN
                 low); each of the 16 enables in turn stepped to the other level and back (VDD->0->VDD for
                 ENP_N<b>/ENN_N<b>, 0->VDD->0 for ENP<b>/ENN<b>), C = Q/VDD over the first step, per pin and
-                bit. Each enable gates one long (l_long[b]) and one short (l_u) varactor.
+                bit. Each enable is the source/drain of one long (l_long[b]) and one short (l_u) varactor.
 
 The arcs are identical per sense amp: one is simulated and replicated on every bit; the SAE pin
 capacitance is cols x the per-sense-amp value.
@@ -79,9 +79,15 @@ REP_DECK = """* fast_strobe.views.liberty: WLE -> RSAE arc, replica column {{ ro
 VDD vdd 0 {{ vdd }}
 VPRE rbl_pre_n 0 PWL(0 0 {{ t_pre_off }} 0 {{ t_pre_off + ramp }} {{ vdd }} {{ t_pre_on - ramp / 2 }} {{ vdd }} {{ t_pre_on + ramp / 2 }} 0)
 VWLE wle 0 PWL(0 0 {{ t_wle_on - ramp / 2 }} 0 {{ t_wle_on + ramp / 2 }} {{ vdd }} {{ t_wle_off - ramp / 2 }} {{ vdd }} {{ t_wle_off + ramp / 2 }} 0)
-XREP vdd 0 rbl_pre_n wle sae rbl {{ replica }}
+* replica trim pins: each stepped once away from the reset code (REP2..0 = 100) and back before the
+* precharge is released (their capacitance), then held at the reset code for the arcs
+{% for name, pwl in reps %}
+V{{ name }} {{ name | lower }} 0 PWL({{ pwl }})
+{% endfor %}
+XREP vdd 0 rbl_pre_n wle sae rbl{% for name, pwl in reps %} {{ name | lower }}{% endfor %} {{ replica }}
 CL sae 0 {{ load }}
-.save v(wle) v(rbl_pre_n) v(sae) v(rbl) i(vdd) i(vwle) i(vpre)
+.save v(wle) v(rbl_pre_n) v(sae) v(rbl) i(vdd) i(vwle) i(vpre){% for name, pwl in reps %} i(v{{ name | lower }}){% endfor %}
+
 .control
 tran {{ t_step }} {{ t_stop }} 0 {{ t_step }}
 write out.raw
@@ -98,7 +104,7 @@ VDIN din 0 {{ vdd }}
 {% for port, pwl in enables %}
 V{{ port }} {{ port | lower }} 0 PWL({{ pwl }})
 {% endfor %}
-XT vdd dip din {% for port, pwl in enables %}{{ port | lower }} {% endfor %}{{ name }}
+XT 0 dip din {% for port, pwl in enables %}{{ port | lower }} {% endfor %}{{ name }}
 .control
 tran 2p {{ t_stop }} 0 2p
 write out.raw
@@ -187,6 +193,23 @@ def _sae_point(res: sim.Result, corner: str, slew: float, load: float) -> dict:
     return out
 
 
+REP_STEP = (0.05e-9, 0.1e-9)        # replica trim pin b: away from its reset level at 0.05 + 0.1·b ns (20 ps edges)
+REP_EDGE = 20e-12
+
+
+def _rep_pins(vdd: float) -> list[tuple[str, str, int]]:
+    """(pin, PWL, reset level) of REP0..2: stepped away from the reset code and back, one after another."""
+    from ..blocks.replica.params import REP_BITS, REP_RESET
+    out = []
+    for b in range(REP_BITS):
+        lv = (REP_RESET >> b) & 1
+        t0 = REP_STEP[0] + REP_STEP[1] * b
+        a, o = vdd * lv, vdd * (1 - lv)
+        pts = [(0.0, a), (t0, a), (t0 + REP_EDGE, o), (t0 + REP_STEP[1] / 2, o), (t0 + REP_STEP[1] / 2 + REP_EDGE, a)]
+        out.append((f"REP{b}", " ".join(f"{x:.4e} {v:g}" for x, v in pts), lv))
+    return out
+
+
 def _rep_times(corner: str) -> dict:
     t_wle_on = 2e-9
     return dict(t_pre_off=0.5e-9, t_wle_on=t_wle_on, t_wle_off=t_wle_on + 6e-9, t_pre_on=t_wle_on + 7e-9,
@@ -197,15 +220,20 @@ def _rep_deck(corner: str, rows: int, slew: float, load: float) -> str:
     c = pdk.corner(corner)
     p = rep_default(rows)
     subckts = rep_netlist.cells() + "\n" + rep_netlist.replica(p)
+    reps = [(n, pwl) for n, pwl, _ in _rep_pins(c.vdd)] if p.rep_step else []
     return sim.render_string(REP_DECK, corner=corner, rows=rows, slew=slew, load=load, header=sim.header(corner),
                              subckts=subckts, replica=rep_netlist.replica_name(p), vdd=c.vdd, ramp=_ramp(slew),
-                             t_step=T_STEP, **_rep_times(corner))
+                             t_step=T_STEP, reps=reps, **_rep_times(corner))
 
 
 def _rep_point(res: sim.Result, corner: str, slew: float) -> dict:
     vdd = pdk.corner(corner).vdd
     tm = _rep_times(corner)
     w = res.waves("time", "v(wle)", "v(rbl_pre_n)", "v(sae)", "i(vwle)", "i(vpre)")
+    try:
+        w.update(res.waves(*[f"i(v{n.lower()})" for n, _, _ in _rep_pins(vdd)]))
+    except sim.SimulationError:      # a replica without trim pins
+        pass
     t, sae = w["time"], w["v(sae)"]
     lo, hi, mid = 0.1 * vdd, 0.9 * vdd, 0.5 * vdd
     t_w = crossing(t, w["v(wle)"], mid, tm["t_wle_on"] - 1e-9, tm["t_wle_on"] + 1e-9, rising=True)
@@ -220,7 +248,15 @@ def _rep_point(res: sim.Result, corner: str, slew: float) -> dict:
     ramp = _ramp(slew)
     c_wle = -integrate(t, w["i(vwle)"], tm["t_wle_on"] - ramp / 2 - 20e-12, tm["t_wle_on"] + ramp / 2 + 0.3e-9) / vdd
     c_pre = -integrate(t, w["i(vpre)"], tm["t_pre_off"] - 20e-12, tm["t_pre_off"] + ramp + 0.3e-9) / vdd
-    return dict(rise=t_s - t_w, rise_tr=tr_r, fall=t_sf - t_p, fall_tr=tr_f, c_wle=c_wle, c_rbl_pre_n=c_pre)
+    caps = {}
+    for b, (name, _, lv) in enumerate(_rep_pins(vdd)):
+        key = f"i(v{name.lower()})"
+        if key not in w:
+            continue
+        t0 = REP_STEP[0] + REP_STEP[1] * b
+        q = integrate(t, w[key], t0 - 10e-12, t0 + REP_STEP[1] / 2 - 5e-12)
+        caps[f"c_{name.lower()}"] = abs(q) / vdd       # the step away from the reset level
+    return dict(rise=t_s - t_w, rise_tr=tr_r, fall=t_sf - t_p, fall_tr=tr_f, c_wle=c_wle, c_rbl_pre_n=c_pre, **caps)
 
 
 def _trim_enables(bits: int) -> list[tuple[str, int]]:
@@ -304,6 +340,7 @@ def characterize(corner: str, cols: int, rows: int, workdir: Path) -> dict:
         cap_pf=dict(sae_per_sa_rise=mid["c_sae_rise"] * pf, sae_per_sa_fall=mid["c_sae_fall"] * pf,
                     sae_rise=cols * mid["c_sae_rise"] * pf, sae_fall=cols * mid["c_sae_fall"] * pf,
                     bl=mid["c_bl"] * pf, blb=mid["c_blb"] * pf, wle=rmid["c_wle"] * pf,
+                    **{k[2:]: v * pf for k, v in rmid.items() if k.startswith("c_rep")},
                     rbl_pre_n=rmid["c_rbl_pre_n"] * pf,
                     **{f"{bus.lower()}_bits": [x * pf for x in v]
                        for bus, v in _trimcap(res["trimcap"], corner, tp.bits).items()}),
@@ -411,6 +448,9 @@ def write_liberty(data: dict, cell: str, out: Path) -> Path:
           "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;", "    }",
           "    pin (WLE) {", "      direction : input ;", f"      capacitance : {cap['wle']:.6f} ;",
           "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;", "    }",
+          *[x for b in range(3) if f"rep{b}" in cap for x in (
+              f"    pin (REP{b}) {{", "      direction : input ;", f"      capacitance : {cap[f'rep{b}']:.6f} ;",
+              "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;", "    }")],
           "    pin (RSAE) {", "      direction : output ;", f"      max_capacitance : {data['loads_r_pf'][-1]:.4f} ;",
           "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;",
           "      timing () {", '        related_pin : "WLE" ;', "        timing_sense : positive_unate ;",
@@ -445,7 +485,7 @@ STD_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.li
 
 def sta_netlist(cell: str, cols: int, bits: int = 4, module: str = "fs_sta_top") -> str:
     """A gate-level netlist: the macro, its SAE on a clock port, and a sky130_fd_sc_hd__dfxtp_1 capturing Q[0]."""
-    return f"""module {module} (sae, bl, blb, enp_n, enn_n, enp, enn, rbl_pre_n, wle, rsae, q, qb, dout);
+    return f"""module {module} (sae, bl, blb, enp_n, enn_n, enp, enn, rbl_pre_n, wle, rep, rsae, q, qb, dout);
   input sae;
   input [{cols - 1}:0] bl;
   input [{cols - 1}:0] blb;
@@ -455,12 +495,13 @@ def sta_netlist(cell: str, cols: int, bits: int = 4, module: str = "fs_sta_top")
   input [{bits * cols - 1}:0] enn;
   input rbl_pre_n;
   input wle;
+  input [2:0] rep;
   output rsae;
   output [{cols - 1}:0] q;
   output [{cols - 1}:0] qb;
   output dout;
   {cell} u_mac (.SAE(sae), .BL(bl), .BLB(blb), .Q(q), .QB(qb), .ENP_N(enp_n), .ENN_N(enn_n), .ENP(enp),
-    .ENN(enn), .RBL_PRE_N(rbl_pre_n), .WLE(wle), .RSAE(rsae));
+    .ENN(enn), .RBL_PRE_N(rbl_pre_n), .WLE(wle), .RSAE(rsae), .REP0(rep[0]), .REP1(rep[1]), .REP2(rep[2]));
   sky130_fd_sc_hd__dfxtp_1 u_ff (.CLK(sae), .D(q[0]), .Q(dout));
 endmodule
 """

@@ -18,6 +18,9 @@ Pins as the macro's (LEF/Liberty), buses flattened for gate-level compatibility:
                                   not all-ones), and ENP not the bitwise complement of ENP_N (or ENN of
                                   ENN_N), X/Z included.
   RBL_PRE_N, WLE                inputs of the replica column
+  REP0, REP1, REP2              input: the replica trim code (rtl/trim_reg.v's rep[2:0], reset 3'b100). The
+                                  model's T_RSAE is the reset code's; another code changes it (the
+                                  datasheet's replica-trim table), not modelled here. Warning on X/Z.
   RSAE                          output: rises T_RSAE after WLE rises while the replica bitline is released
                                   (RBL_PRE_N high); falls T_RSAE_PRE after RBL_PRE_N falls (precharge).
 
@@ -80,7 +83,10 @@ module {cell} #(
   input  wire [{BITS * cols - 1}:0] ENN,
   input  wire RBL_PRE_N,
   input  wire WLE,
-  output reg  RSAE
+  output reg  RSAE,
+  input  wire REP0,
+  input  wire REP1,
+  input  wire REP2
 );
   localparam integer COLS = {cols};
   localparam integer BITS = {BITS};
@@ -124,6 +130,11 @@ module {cell} #(
                  ENN_N[j * BITS +: BITS], ENN[j * BITS +: BITS], $time);
     end
   end
+
+  // replica trim code: timing only (see the header); an undriven code leaves the replica count unknown
+  always @(REP0 or REP1 or REP2)
+    if ((^{{REP2, REP1, REP0}}) === 1'bx)
+      $display("WARNING %m: replica trim code REP2..0 = %b%b%b is not a valid code at %0t", REP2, REP1, REP0, $time);
 endmodule
 /* verilator lint_on UNUSEDPARAM */
 /* verilator lint_on UNUSEDSIGNAL */

@@ -244,10 +244,11 @@ def _tie(cv: Canvas, g: Geometry, tie: str, y_rs: float, y_qp: float, y_q: float
 
 
 def replica_cell(p: BitcellParams | None = None, opts: LayoutOptions | None = None,
-                 active: bool = True) -> tuple[Canvas, Geometry]:
+                 active: bool = True, rwl_x: float = REPLICA_RWL_X) -> tuple[Canvas, Geometry]:
     """The replica cell (fs_bitcell_replica: the 6T with the inverters' gates GL/GR brought out), same
     pitch and devices as cell(): only the cross-coupling li differs. active: GL = VDD, GR = VSS (Q forced
-    to 0) and a via1 + met2 pad at (REPLICA_RWL_X, H/2) onto the WL met1 for the RWL met2; inactive:
+    to 0) and a via1 + met2 pad at (rwl_x, H/2) onto the WL met1 for its wordline's met2 (REPLICA_RWL_X,
+    or a replica-trim group's track); inactive:
     GL = VSS, GR = VDD (Q forced to 1) and the WL met1 tied to the VSS met2 at x = 0 (via1 at (0, H/2)).
     Ports as cell(): BL BLB WL VDD VSS (WL is VSS in an inactive cell)."""
     p, opts = p or default(), opts or LayoutOptions()
@@ -259,9 +260,8 @@ def replica_cell(p: BitcellParams | None = None, opts: LayoutOptions | None = No
              rename={"BL": "BLB", "Q": "QB", "VSS": None})
     y = g.H / 2
     if active:
-        cv.sq("via", REPLICA_RWL_X, y, VIA1)
-        cv.r("metal2", REPLICA_RWL_X - M2_PAD[0] / 2, y - M2_PAD[1] / 2, REPLICA_RWL_X + M2_PAD[0] / 2,
-             y + M2_PAD[1] / 2)
+        cv.sq("via", rwl_x, y, VIA1)
+        cv.r("metal2", rwl_x - M2_PAD[0] / 2, y - M2_PAD[1] / 2, rwl_x + M2_PAD[0] / 2, y + M2_PAD[1] / 2)
     else:
         cv.r("metal1", -M1_PAD[0] / 2, y - M1_PAD[1] / 2, M1_PAD[0] / 2, y + M1_PAD[1] / 2)
         cv.sq("via", 0.0, y, VIA1)

@@ -15,7 +15,8 @@ Floorplan (x: columns left to right; y: bottom to top):
       |  trim row 0 (columns i % k == 0), trim row 1 (i % k == 1), ... k = trim rows needed so that banks
       |     in one row keep the n-well spacing (k = 2 at P = 5.46 um); each bank centred on its column
       |  BL_i/BLB_i pins: the sense amp's INP/INN met2 tracks extended down over the trim rows to the edge
-    VDD strap (met3, vertical) on the left: the VDD rail and every trim row's VDD met1 line end on it.
+    VDD strap (met3, vertical) on the left: the VDD rail ends on it (the tile's VDD pin). VSS strap (met3,
+    vertical) on the right: every trim row's VSS met1 line (the banks' p+ taps) and the VSS rail end on it.
 
 Routing: each sense amp's DIP/DIN reach down on met3 (from a DIP/DIN met3 shape, or a via stack on a
 DIP/DIN met2/met1 shape, found clear of other nets) to a via stack (via2 + via1) on its trim bank's DIP/DIN
@@ -69,7 +70,7 @@ V1_M1 = ((32, 26), (26, 32))     # met1 needed round a via1 (one direction 0.085
 NW_SPACE = 254                   # n-well spacing 1.27
 GAP_SA_TRIM = 100                # sense-amp outline to the first trim row's outline, 0.50
 ROW_MARGIN = 60                  # extra between trim rows
-STRAP_W = 200                    # VDD strap width 1.0
+STRAP_W = 200                    # supply strap width 1.0
 STRAP_GAP = 120                  # strap to the nearest shape, 0.60
 PIN_EXT = 120                    # Q/QB met2 extension above the sense amp for the pins, 0.60
 STEP = 10                        # candidate grid, 0.05
@@ -337,33 +338,45 @@ def generate(cols: int, out: Path, sa: SenseAmpParams | None = None, tp: TrimPar
             cv.r("metal3", um(x - W3 // 2), um(y - W3 // 2), um(x + W3 // 2), um(sa_y + acc.y + W3 // 2))
             landings.append((net, i, um(x), um(y)))
 
-    # rails across the row: SAE and VSS over the columns, VDD from the strap on the left
+    # rails across the row: SAE and VSS over the columns, VDD from the strap on the left (the tile's VDD pin)
     strap = (x_min - STRAP_GAP - STRAP_W, None, x_min - STRAP_GAP, None)
     xr = sa_x[-1] + sb[2]
+    # the trim banks' supply (their p+ taps, VSS): a second strap right of everything, up to the VSS rail
+    rstrap = (x_max + STRAP_GAP, None, x_max + STRAP_GAP + STRAP_W, None)
     for acc, name in ((a_sae, "SAE"), (a_vss, "VSS"), (a_vdd, "VDD")):
         xa = strap[0] if name == "VDD" else min(sa_x[0] + sb[0], sa_x[0] + acc.x - W3)
+        xb = rstrap[2] if name == trim_layout.SUPPLY else max(xr, sa_x[-1] + acc.x + W3)
         y = sa_y + acc.y
-        cv.r("metal3", um(xa), um(y - W3 // 2), um(max(xr, sa_x[-1] + acc.x + W3)), um(y + W3 // 2))
+        cv.r("metal3", um(xa), um(y - W3 // 2), um(xb), um(y + W3 // 2))
         for i in range(cols):
             _stack(cv, acc.via, sa_x[i] + acc.x, y)
         if name != "VDD":
             cv.label(name, "metal3", um(xa + 60), um(y))
-    # trim rows' VDD: the bank's VDD met1 strip continued along the row to the strap, via stack there
-    vids = L_tr.net_of("VDD")
-    vlx, vly = L_tr.label("VDD").centre
-    vm1 = [r for r in L_tr.shapes("m1", net=vids) if r[0] <= vlx <= r[2]]
-    v_lo, v_hi = min(r[1] for r in vm1), max(r[3] for r in vm1)
     sx = (strap[0] + strap[2]) // 2
+    cv.r("metal3", um(strap[0]), um(y_bot - 100), um(strap[2]), um(sa_y + a_vdd.y + W3 // 2))
+    cv.label("VDD", "metal3", um(sx), um(y_bot - 60))
+    # trim rows' supply: the bank's supply met1 strip continued along the row to the right strap
+    sup = trim_layout.SUPPLY
+    a_sup = {"VSS": a_vss, "VDD": a_vdd}[sup]
+    vids = L_tr.net_of(sup)
+    vlx, vly = L_tr.label(sup).centre
+    # the supply strip's extent at the label: Magic stores it in pieces; join the touching ones round the label
+    # (the bank has other met1 of the same net, e.g. a second tap, elsewhere on that x)
+    v_lo = v_hi = vly
+    for order in (1, -1):
+        for r in sorted((r for r in L_tr.shapes("m1", net=vids) if r[0] <= vlx <= r[2]), key=lambda r: order * r[1]):
+            if r[1] <= v_hi and r[3] >= v_lo:
+                v_lo, v_hi = min(v_lo, r[1]), max(v_hi, r[3])
+    rx = (rstrap[0] + rstrap[2]) // 2
     rows_y = []
     for r in range(k):
         ys = [ty for tx, ty, rr in tr_org if rr == r]
         xs = [tx for tx, ty, rr in tr_org if rr == r]
         ty = ys[0]
-        cv.r("metal1", um(strap[0]), um(ty + v_lo), um(max(xs) + tb[2]), um(ty + v_hi))
-        _stack(cv, "m1", sx, ty + vly)
+        cv.r("metal1", um(min(xs) + tb[0]), um(ty + v_lo), um(rstrap[2]), um(ty + v_hi))
+        _stack(cv, "m1", rx, ty + vly)
         rows_y.append(ty + vly)
-    cv.r("metal3", um(strap[0]), um(min(rows_y) - 100), um(strap[2]), um(sa_y + a_vdd.y + W3 // 2))
-    cv.label("VDD", "metal3", um(sx), um(min(rows_y) - 60))
+    cv.r("metal3", um(rstrap[0]), um(min(rows_y) - 100), um(rstrap[2]), um(sa_y + a_sup.y + W3 // 2))
     # ENP/ENN pins on the trim banks' enable pads
     for i in range(cols):
         tx, ty, _ = tr_org[i]

@@ -48,9 +48,9 @@ def top(cols: int, tp: TrimParams | None = None) -> str:
              f".subckt {name(cols)} " + " ".join(ps)]
     for i in range(cols):
         lines.append(f"XSA{i} VDD VSS SAE BL_{i} BLB_{i} Q_{i} QB_{i} OUTP_{i} OUTN_{i} DIP_{i} DIN_{i} {sa_netlist.NAME}")
-        # trim-bank ports VDD DIP DIN ENP_N<b> ENN_N<b> ENP<b> ENN<b> (trim.params.ports)
+        # trim-bank ports VSS DIP DIN ENP_N<b> ENN_N<b> ENP<b> ENN<b> (trim.params.ports)
         nets = [f"{p[:-1]}_{i}_{p[-1]}" for p in trim_ports(tp.bits)[3:]]   # ENP_N2 -> ENP_N_<i>_2
-        lines.append(f"XTRIM{i} VDD DIP_{i} DIN_{i} " + " ".join(nets) + f" {trim_netlist.NAME}")
+        lines.append(f"XTRIM{i} VSS DIP_{i} DIN_{i} " + " ".join(nets) + f" {trim_netlist.NAME}")
     lines.append(f".ends {name(cols)}")
     return "\n".join(lines) + "\n"
 

@@ -37,7 +37,7 @@ from ... import figures, pdk, sim, sizing
 from ..sense_amp import offset
 from ..sense_amp.clocked import crossing
 from . import netlist
-from .params import ReadPathParams, default
+from .params import REP_BITS, REP_RESET, ReadPathParams, default
 
 BLOCK = "replica"
 RTL = pdk.REPO / "rtl" / "timing_ctrl.v"
@@ -180,7 +180,8 @@ def deck(corner: str, rows: int, k_scale: float = 1.0, full: bool = False,
              f"v(xcol.xc{pl.near}.q)", *extra_saves]
     what = ("Full form: reads row 0 (1), far row (0), row 0 (1)." if full else
             "Short form: reads row 0 (1, warm-up), then the far row (0).") + \
-        (f" PLANTED FAULT: replica k {p.k} of sized {p.k_design}." if p.k != p.k_design else "")
+        (f" Replica trim code {p.rep}: {p.k} cells pull down." if p.rep_step else "") + \
+        (f" PLANTED FAULT: {p.base_drop} always-on replica cells left out." if p.base_drop else "")
     text = sim.render(
         "blocks/replica/benches/read.sp.j2", corner=corner, rows=rows, what=what, header=header(corner),
         subckts=netlist.all_subckts(p), vdd=vdd, clk_pwl=[(f"{t:.4e}", v) for t, v in clk],
@@ -188,7 +189,8 @@ def deck(corner: str, rows: int, k_scale: float = 1.0, full: bool = False,
         c_wire_bl_fF=round((wire["bl"] if wire else c_wire(rows)) * 1e15, 3),
         c_wire_rbl_fF=round((wire["rbl"] if wire else c_wire(rows)) * 1e15, 3),
         wire_src="from our extracted layouts" if wire else "hand estimate per bitcell pitch",
-        column=netlist.column_name(p), replica=netlist.replica_name(p),
+        column=netlist.column_name(p), replica=netlist.replica_name(p), rep=p.rep,
+        rep_bits=[(p.rep >> b) & 1 for b in range(REP_BITS)] if p.rep_step else [],
         adc_in=list(ins), adc_out=[f"d_{n}" for n in ins], cosim_in=[f"d_{n}" for n in ins],
         cosim_out=[f"d_{n}" for n in outs], dac_out=list(outs), so=so,
         t_adc=T_ADC, t_dac=T_DAC, t_ctrl=CTRL_DELAY[c.process], ics=ics, saves=saves,
@@ -206,7 +208,7 @@ def c_bitline(corner: str, rows: int, vbl: float | None = None, f: float = 1e6) 
     ics = [(f"xcol.xc{i}.q", c.vdd) for i in range(rows)] + [(f"xcol.xc{i}.qb", 0) for i in range(rows)]
     text = sim.render("blocks/replica/benches/cbl.sp.j2", corner=corner, rows=rows, header=header(corner),
                       subckts=netlist.all_subckts(p), vdd=c.vdd, vbl=vbl, f=f, column=netlist.column_name(p),
-                      replica=netlist.replica_name(p), ics=ics)
+                      replica=netlist.replica_name(p), ics=ics, rep_pins=len(p.groups))
     r = sim.run(text, f"replica_cbl_{corner}_{rows}", expect=("cbl", "crbl"))
     d = sizing.cached()
     hand = rows * d.bitcell["c_bl_fF"] * 1e-15 + \
@@ -246,6 +248,8 @@ class Run:
     cell_flipped: bool          # the far cell lost its 0 during the run (read upset)
     measured: int               # index of the access that gives the figures (the far cell's 0)
     waves: dict = field(default_factory=dict, repr=False)
+    rep: int = REP_RESET        # replica trim code
+    fault: str = ""             # planted fault, if any
 
 
 def measure(res: sim.Result, corner: str, p: ReadPathParams, pl: Plan) -> Run:
@@ -276,22 +280,29 @@ def measure(res: sim.Result, corner: str, p: ReadPathParams, pl: Plan) -> Run:
         raise sim.SimulationError(res.deck, "initial state not set: far cell Q = "
                                   f"{w[f'v(xcol.xc{pl.far}.q)'][0]:.3f} V, SA Q = {w['v(q)'][0]:.3f} V")
     flipped = bool(np.max(w[f"v(xcol.xc{pl.far}.q)"]) > h)
-    return Run(corner, p.rows, p.k, p.k_design, pl.full, acc, res.seconds, flipped, pl.measured, waves=w)
+    return Run(corner, p.rows, p.k, p.k_design, pl.full, acc, res.seconds, flipped, pl.measured, waves=w, rep=p.rep,
+               fault=(f"replica pull-down: {p.base_drop} always-on cells left out" if p.base_drop else "")
+               + (f"replica trim group {p.dead_group} without cells" if p.dead_group >= 0 else ""))
 
 
 _cache: dict = {}
 
 
 def simulate(corner: str, rows: int, k_scale: float = 1.0, full: bool = False, group: str | None = None,
-             view: str = "schematic") -> Run:
-    """Run (once per process and arguments) and measure the read path. view "extracted": the wiring
-    capacitances from our extracted layouts (extracted_wire) instead of the hand estimate."""
-    key = (corner, rows, float(k_scale), bool(full), view)
+             view: str = "schematic", rep: int = REP_RESET, dead_group: int = -1) -> Run:
+    """Run (once per process and arguments) and measure the read path with the replica trim at code `rep`.
+    view "extracted": the wiring capacitances from our extracted layouts (extracted_wire) instead of the
+    hand estimate. dead_group: planted fault (params.dead_group)."""
+    key = (corner, rows, float(k_scale), bool(full), view, rep, dead_group)
     if key not in _cache:
-        p = default(rows, k_scale)
+        p = default(rows, k_scale, rep)
+        if dead_group >= 0:          # planted fault: that trim group drawn without cells
+            p = p.with_(dead_group=dead_group)
+            p = p.with_(k=p.k_at(rep))
         wire = extracted_wire(rows) if view == "extracted" else None
         text, pl = deck(corner, rows, k_scale, full, p, wire=wire)
-        name = group or f"replica_{corner}_{rows}_k{p.k}{'_full' if full else ''}{'_x' if wire else ''}"
+        name = group or (f"replica_{corner}_{rows}_k{p.k}{f'_r{rep}' if rep != REP_RESET else ''}"
+                         f"{'_full' if full else ''}{'_x' if wire else ''}")
         res = sim.run(text, name, timeout=3600)
         _cache[key] = measure(res, corner, p, pl)
     return _cache[key]
@@ -324,11 +335,11 @@ def swing(corner: str, rows: int, k_scale: float = 1.0, full: bool = False, reco
     where = _where(k_scale, record, path)
     if where is not None:
         w0 = r.accesses[0].swing
-        extra = dict(signed_mV=round(a.swing * 1e3, 3), k=r.k, k_design=r.k_design,
+        extra = dict(signed_mV=round(a.swing * 1e3, 3), k=r.k, k_design=r.k_design, rep=r.rep,
                      reading1_mV=None if w0 is None else round(w0 * 1e3, 2),
                      t_wl_to_sae_ps=round((a.t_sae - a.t_wl) * 1e12, 1) if a.t_wl else None)
-        if r.k != r.k_design:
-            extra["fault"] = f"replica pull-down k {r.k} of {r.k_design}"
+        if r.fault:
+            extra["fault"] = r.fault
         figures.record("swing_strobe", BLOCK, corner, view, mv, "mV", 1, _cmd(corner, rows, k_scale, full),
                        condition=f"rows={rows}", **extra, **where)
     return mv
@@ -360,7 +371,7 @@ def describe(r: Run) -> str:
     for i, a in enumerate(r.accesses):
         f = lambda x: "—" if x is None else f"{(x - a.t_clk) * 1e12:7.1f}"  # noqa: E731
         lines.append(
-            f"{r.corner:3s} N={r.rows:<3d} k={r.k:<2d}{'' if r.k == r.k_design else f'(of {r.k_design})'} read {i} "
+            f"{r.corner:3s} N={r.rows:<3d} k={r.k:<2d} (code {r.rep}){f' FAULT {r.fault}' if r.fault else ''} read {i} "
             f"(value {a.q_expect}): CLK→WL_EN {f(a.t_wl_en)} WL {f(a.t_wl)} RWL {f(a.t_rwl)} SAE {f(a.t_sae)} "
             f"WL_EN off {f(a.t_wl_off)} Q {f(a.t_q)} ps; BL−BLB at SAE "
             f"{'—' if a.swing is None else f'{a.swing * 1e3:+.1f} mV'}")

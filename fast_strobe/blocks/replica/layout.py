@@ -63,6 +63,11 @@ M1_VIA_X = 0.16           # met1 beyond a via1 centre in x
 T2 = 0.26                 # met2 track width
 T_EXT = 0.2               # met2 track past its outer via centres
 T_GAP = 0.14              # met2 spacing
+# replica trim: column slot of each group's wordline (slots 1, 4, 5 are free in the cells), and the extra
+# met2 tracks the periphery then needs, left of its VSS rail at x = 0
+COL_SLOT = {0: 1, 1: 4, 2: 5}
+EXTRA_SLOTS = 4
+TRIM_SLOT_PITCH = 0.42
 
 
 def slots(W: float, xb: float) -> list[float]:
@@ -118,28 +123,43 @@ def mos(name, kind, w_tot, L, d, g, s, wmax) -> Stack:
     return Stack(name, kind, wf, L, regions, [(g, "L")] * nf)
 
 
+def _nand_driver(nd: str, ni: str, b_net: str, yb: str, y: str, x_net: str, m: int, rp: ReadPathParams,
+                 wmax: float) -> dict[str, Stack]:
+    """Row driver sized for m cells: NAND2 (A = WLE on the left comb, B = b_net on the right) -> yb, then
+    the inverter yb -> y (stacks nd_N, nd_P, ni_N, ni_P)."""
+    l = rp.l
+    nf, wf = fold(rp.drv_n * m, wmax)
+    regions, gates = [yb], []
+    for j in range(nf):
+        if j % 2 == 0:
+            gates += [("WLE", "L"), (b_net, "R")]
+            regions += [x_net, "VSS"]
+        else:
+            gates += [(b_net, "R"), ("WLE", "L")]
+            regions += [x_net, yb]
+    out = {f"{nd}_N": Stack(f"{nd}_N", "n", wf, l, regions, gates)}
+    nf, wf = fold(rp.drv_p / 2 * m, wmax)
+    out[f"{nd}_P"] = Stack(f"{nd}_P", "p", wf, l, ["VDD" if i % 2 == 0 else yb for i in range(2 * nf + 1)],
+                           [("WLE", "L") if i % 2 == 0 else (b_net, "R") for i in range(2 * nf)])
+    out[f"{ni}_N"] = mos(f"{ni}_N", "n", rp.drv_n * m, l, y, yb, "VSS", wmax)
+    out[f"{ni}_P"] = mos(f"{ni}_P", "p", rp.drv_p * m, l, y, yb, "VDD", wmax)
+    return out
+
+
 def stacks(rp: ReadPathParams, wmax: float) -> dict[str, Stack]:
     """Every periphery device of replica.sp.j2 as stacks (names as there)."""
     sa = sa_default()
     l = rp.l
     st = {}
-    kd = rp.k_design
-    # replica row driver: NAND2 (A = WLE, B = VDD), inverter RWLB -> RWL, all m = k_design
-    nf, wf = fold(rp.drv_n * kd, wmax)
-    regions, gates = ["RWLB"], []
-    for j in range(nf):
-        if j % 2 == 0:
-            gates += [("WLE", "L"), ("VDD", "R")]
-            regions += ["RD_x", "VSS"]
-        else:
-            gates += [("VDD", "R"), ("WLE", "L")]
-            regions += ["RD_x", "RWLB"]
-    st["RD_N"] = Stack("RD_N", "n", wf, l, regions, gates)
-    nf, wf = fold(rp.drv_p / 2 * kd, wmax)
-    st["RD_P"] = Stack("RD_P", "p", wf, l, ["VDD" if i % 2 == 0 else "RWLB" for i in range(2 * nf + 1)],
-                       [("WLE", "L") if i % 2 == 0 else ("VDD", "R") for i in range(2 * nf)])
+    kd = rp.k_base if rp.rep_step else rp.k_design
+    # replica row driver of the always-on cells: NAND2 (A = WLE, B = VDD), inverter RWLB -> RWL, m = their count
+    st.update({k: v for k, v in _nand_driver("RD", "RI", "VDD", "RWLB", "RWL", "RD_x", kd, rp, wmax).items()
+               if k.startswith("RD")})
     st["RI_N"] = mos("RI_N", "n", rp.drv_n * kd, l, "RWL", "RWLB", "VSS", wmax)
     st["RI_P"] = mos("RI_P", "p", rp.drv_p * kd, l, "RWL", "RWLB", "VDD", wmax)
+    # replica trim group drivers: NAND2 (A = WLE, B = REP<b>) + inverter RWLB<b> -> RWL<b>, m = group cells
+    for b, m in enumerate(rp.groups):
+        st.update(_nand_driver(f"RD{b}", f"RI{b}", f"REP{b}", f"RWLB{b}", f"RWL{b}", f"RD{b}_x", m, rp, wmax))
     # precharge PMOS + equaliser dummy (one strip when equal), precharge buffers
     if rp.pch_w == rp.eq_w and rp.pch_w <= wmax:
         st["PCL_DEQ"] = Stack("PCL_DEQ", "p", rp.pch_w, l, ["VDD", "RBL", "VDD"], [("RPCH", "L"), ("VDD", "R")])
@@ -170,7 +190,10 @@ def floorplan(st: dict[str, Stack]) -> list:
     pch = [st[k] for k in ("PCL_DEQ", "PCL", "DEQ") if k in st]
     return (["strap"] + pch + [st["TI_P"], "ntap", st["TI_N"], st["DWD"], st["DSA"], "ptap",
              st["S1_N"], st["S2_N"], st["BP2_N"], st["BP1_N"], st["BP1_P"], st["BP2_P"], st["S2_P"], st["S1_P"],
-             "ntap", st["RI_P"], st["RD_P"], st["RD_N"], st["RI_N"], "ptap"])
+             "ntap", st["RI_P"], st["RD_P"], st["RD_N"], st["RI_N"], "ptap"]
+            # replica-trim drivers, one block each (its nets stay short)
+            + [z for b in range(3) if f"RI{b}_P" in st
+               for z in ("ntap", st[f"RI{b}_P"], st[f"RD{b}_P"], st[f"RD{b}_N"], st[f"RI{b}_N"], "ptap")])
 
 
 @dataclass
@@ -353,7 +376,15 @@ def periphery(rp: ReadPathParams, g: bl.Geometry) -> Periphery:
              "RWL": (bl.REPLICA_RWL_X, snap(rwl_lo - T_EXT), 0.0)}
     if abs(bl.REPLICA_RWL_X - sl[2]) > 1e-9:
         raise ValueError("RWL met2 is expected on the third slot")
-    tr = allocate(conns, fixed, {"RBL_PRE_N", "WLE", "SAE"}, y_bot, sl)
+    # replica-trim wordlines RWL<b>: met2 from their drivers straight up to the column, on the column's
+    # slot for the group (COL_SLOT[b]: free slots in the cells); the periphery's other nets then get
+    # EXTRA_SLOTS more tracks left of the VSS rail (met1 crosses the rail to reach them)
+    trim = [b for b in range(3) if any(f"RWL{b}" in c.nets for c in conns)]
+    for b in trim:
+        ys = [c.y for c in conns if f"RWL{b}" in c.nets]
+        fixed[f"RWL{b}"] = (sl[COL_SLOT[b]], snap(min(ys) - T_EXT), 0.0)
+    free = sl + ([snap(-TRIM_SLOT_PITCH * (i + 1)) for i in range(EXTRA_SLOTS)] if trim else [])
+    tr = allocate(conns, fixed, {"RBL_PRE_N", "WLE", "SAE"} | {f"REP{b}" for b in trim}, y_bot, free)
     for n, (x, lo, hi) in tr.items():
         cv.r("metal2", x - T2 / 2, lo, x + T2 / 2, hi)
     rails = {"VSS": (0.0, y_bot, 0.0), "VDD": (W, y_bot, snap(strap_y + T_EXT))}
@@ -367,7 +398,7 @@ def periphery(rp: ReadPathParams, g: bl.Geometry) -> Periphery:
         for x in xs:
             cv.sq("via", x, c.y, bl.VIA1)
     # port labels at the bottom edge
-    for n in PORTS:
+    for n in netlist.replica_ports(rp):
         x = rails[n][0] if n in rails else tr[n][0]
         cv.label(n, "metal2", x, (rbl_lo if n == "RBL" else y_bot) + 0.15)
     tracks = {n: [(x, lo, hi)] for n, (x, lo, hi) in tr.items()}
@@ -378,42 +409,47 @@ def periphery(rp: ReadPathParams, g: bl.Geometry) -> Periphery:
 # ----------------------------------------------------------------------------------------------------
 # the column of replica cells
 # ----------------------------------------------------------------------------------------------------
-def column(rows: int, k: int, opts: ReplicaLayoutOptions | None = None, bp=None) -> tuple[Canvas, bl.Geometry, float]:
-    """rows replica cells (0 .. k-1 active) from y = 0 up, tap rows as bitcell.layout.column(); the RWL met2
-    from y = 0 to the last active cell. Returns (canvas, geometry, height)."""
+def column(rp: ReadPathParams, opts: ReplicaLayoutOptions | None = None, bp=None) -> tuple[Canvas, bl.Geometry, float]:
+    """rp.rows replica cells from y = 0 up, tap rows as bitcell.layout.column(); each pull-down cell on its
+    wordline's met2 (netlist.rwl: RWL on REPLICA_RWL_X, trim group b on slot COL_SLOT[b]), the met2 from
+    y = 0 to the wordline's last cell. Returns (canvas, geometry, height)."""
     opts = opts or ReplicaLayoutOptions()
     bp = bp or bc_default()
+    rows = rp.rows
     if opts.tap_every % 2 or opts.tap_every < 2:
         raise ValueError("tap_every must be even: tap rows must face B edges")
+    wl = [netlist.rwl(rp, i) for i in range(rows)]
     bad_rows = set()
     if opts.missize_pd_row is not None:
         r = opts.missize_pd_row
-        if not (0 <= r < k and (r ^ 1) < k):
-            raise ValueError(f"missize_pd_row: rows {r} and {r ^ 1} must both be active (k = {k})")
+        if not (0 <= r < rows and (r ^ 1) < rows and wl[r] and wl[r ^ 1]):
+            raise ValueError(f"missize_pd_row: rows {r} and {r ^ 1} must both pull down")
         bad_rows = {r, r ^ 1}
-    act, g = bl.replica_cell(bp, None, True)
-    ina, _ = bl.replica_cell(bp, None, False)
-    bad, _ = bl.replica_cell(bp, bl.LayoutOptions(missize_pd=True), True)
+    ina, g = bl.replica_cell(bp, None, False)
+    sl = slots(g.W, g.xb)
+    xs = {"RWL": bl.REPLICA_RWL_X, **{f"RWL{b}": sl[COL_SLOT[b]] for b in range(3)}}
+    act = {n: bl.replica_cell(bp, None, True, x)[0] for n, x in xs.items()}
+    bad = {n: bl.replica_cell(bp, bl.LayoutOptions(missize_pd=True), True, x)[0] for n, x in xs.items()}
     t = bl.tap_row(bp)
     cv, y = Canvas(), 0.0
-    y_rwl = 0.0
+    y_top: dict[str, float] = {}
     for i in range(rows):
         if i % opts.tap_every == 0:
             cv.place(t, 0.0, y, labels=False)
             y = snap(y + bl.TAP_H)
-        c = bad if i in bad_rows else (act if i < k else ina)
+        c = ina if wl[i] is None else (bad if i in bad_rows else act)[wl[i]]
         if i % 2:
             cv.place(c, 0.0, snap(y + g.H), my=True, labels=False)
         else:
             cv.place(c, 0.0, y, labels=False)
-        if i < k:
-            y_rwl = snap(y + g.H / 2)
+        if wl[i]:
+            y_top[wl[i]] = snap(y + g.H / 2)
         y = snap(y + g.H)
     cv.place(t, 0.0, y, labels=False)
     y = snap(y + bl.TAP_H)
-    if k:
-        x = bl.REPLICA_RWL_X
-        cv.r("metal2", x - T2 / 2, 0.0, x + T2 / 2, y_rwl + bl.M2_PAD[1] / 2)
+    for n, yt in y_top.items():
+        x = xs[n]
+        cv.r("metal2", x - T2 / 2, 0.0, x + T2 / 2, yt + bl.M2_PAD[1] / 2)
     return cv, g, y
 
 
@@ -421,13 +457,15 @@ def layout(rows: int, opts: ReplicaLayoutOptions | None = None, rp: ReadPathPara
     """(canvas, cell name, info): periphery (y < 0) + column (y >= 0)."""
     opts = opts or ReplicaLayoutOptions()
     rp = rp or rp_default(rows)
-    col, g, h_col = column(rows, rp.k, opts)
+    col, g, h_col = column(rp, opts)
     per = periphery(rp, g)
     cv = Canvas()
     cv.place(per.canvas)
     cv.place(col, labels=False)
-    info = {"W": g.W, "cell_H": g.H, "tap_row_h": bl.TAP_H, "column_h": h_col, "periphery_h": per.height,
+    x1, _, x2, _ = cv.bbox()
+    info = {"W": g.W, "width": snap(x2 - x1), "cell_H": g.H, "tap_row_h": bl.TAP_H, "column_h": h_col, "periphery_h": per.height,
             "height": snap(h_col + per.height), "k": rp.k, "k_design": rp.k_design, "rows": rows,
+            "rep_step": rp.rep_step, "k_base": rp.k_base, "groups": rp.groups,
             "tap_every": opts.tap_every, "zones": [(n, round(a, 3), round(b, 3)) for n, a, b in per.zones],
             "tracks": {n: [list(map(lambda v: round(v, 3), t)) for t in ts] for n, ts in per.tracks.items()}}
     return cv, netlist.replica_name(rp), info
@@ -447,7 +485,8 @@ def rblcap_deck(dut: str, ports: list[str], cell: str, corner: str) -> str:
     from ... import pdk
     from ..bitcell import margins
     vdd = pdk.corner(corner).vdd
-    conn = {"VDD": "vdd", "VSS": "0", "RBL_PRE_N": "vdd", "WLE": "0", "SAE": "sae", "RBL": "rbl"}
+    conn = {"VDD": "vdd", "VSS": "0", "RBL_PRE_N": "vdd", "WLE": "0", "SAE": "sae", "RBL": "rbl",
+            "REP0": "0", "REP1": "0", "REP2": "0"}
     return f"""* RBL capacitance of {cell} ({corner}): RBL at VDD (AC 1), precharge off, WLE low
 {margins.header(corner)}
 {dut}
@@ -471,7 +510,7 @@ def rbl_cap(c_spice: Path, cell: str, rp: ReadPathParams, workdir: Path, corner:
     ports = extract.ports(c_spice, cell)
     lay = sim.run(rblcap_deck(Path(c_spice).read_text(), ports, cell, corner), "replica_rblcap_layout",
                   Path(workdir) / "layout", expect=("crbl",))
-    sch = sim.run(rblcap_deck(schematic(rp), PORTS, cell, corner), "replica_rblcap_schematic",
+    sch = sim.run(rblcap_deck(schematic(rp), netlist.replica_ports(rp), cell, corner), "replica_rblcap_schematic",
                   Path(workdir) / "schematic", expect=("crbl",))
     gnd, cpl = extract.cap_totals(c_spice, "VSS")
     wire = gnd.get("RBL", 0.0) + sum(v for k, v in cpl.items() if "RBL" in k)
@@ -502,7 +541,7 @@ def build(rows: int, out: Path, jobs: int | None = None, opts: ReplicaLayoutOpti
 
     cv, name, info = timed("draw", lambda: layout(rows, opts, rp))
     gds = out / f"{name}.gds"
-    timed("generate", lambda: magic.run(tcl(cv, name, PORTS, gds=gds.name), out, "generate"))
+    timed("generate", lambda: magic.run(tcl(cv, name, netlist.replica_ports(rp), gds=gds.name), out, "generate"))
     sch = out / "schematic.spice"
     sch.write_text(schematic(rp))
 
@@ -529,7 +568,7 @@ def build(rows: int, out: Path, jobs: int | None = None, opts: ReplicaLayoutOpti
     ndev = re.findall(r"Number of devices:\s*(\d+)", text)
     s: dict = {"cell": name, "rows": rows, "k": rp.k, "k_design": rp.k_design, "options": asdict(opts),
                "faults": opts.faults, "gds": str(gds),
-               "size_um": {"w": info["W"], "h": info["height"], "column_h": info["column_h"],
+               "size_um": {"w": info["width"], "h": info["height"], "column_h": info["column_h"],
                            "periphery_h": info["periphery_h"]},
                "drawn": info,
                "drc_magic": d_mg.count, "drc_magic_rules": d_mg.by_rule,

@@ -16,7 +16,32 @@ def column_name(p: ReadPathParams) -> str:
 
 
 def replica_name(p: ReadPathParams) -> str:
+    """Named by what is drawn: the height, the pull-down cells and (trimmed) the step; not by the code."""
+    if p.rep_step:
+        return (f"fs_replica_{p.rows}_k{p.k_design}_s{p.rep_step}" + (f"_drop{p.base_drop}" if p.base_drop else "")
+                + (f"_dead{p.dead_group}" if p.dead_group >= 0 else ""))
     return f"fs_replica_{p.rows}_k{p.k}"
+
+
+def replica_ports(p: ReadPathParams) -> list[str]:
+    return ["VDD", "VSS", "RBL_PRE_N", "WLE", "SAE", "RBL"] + ([f"REP{b}" for b in range(3)] if p.rep_step else [])
+
+
+def rwl(p: ReadPathParams, row: int) -> str | None:
+    """The wordline of replica cell `row`: RWL (always-on group), RWL<b> (trim group b) or None (never
+    pulls down). Cells from row 0 up: always-on ones first (less the fault's dropped ones, which are drawn
+    as non-pulling cells at the group's top), then group 0, 1, 2."""
+    if not p.rep_step:
+        return "RWL" if row < p.k else None
+    kb = p.k_base
+    if row < kb:
+        return "RWL" if row < kb - p.base_drop else None
+    start = kb
+    for b, m in enumerate(p.groups):
+        if row < start + m:
+            return None if b == p.dead_group else f"RWL{b}"
+        start += m
+    return None
 
 
 def column(p: ReadPathParams) -> str:
@@ -27,7 +52,7 @@ def column(p: ReadPathParams) -> str:
 def replica(p: ReadPathParams) -> str:
     """The replica column subckt only (instantiates fs_bitcell_replica: see cells())."""
     return sim.render("blocks/replica/replica.sp.j2", p=p, name=replica_name(p), cell=REPLICA_CELL,
-                      sa_p=sa_default())
+                      sa_p=sa_default(), rwl_of=lambda i: rwl(p, i))
 
 
 def cells() -> str:

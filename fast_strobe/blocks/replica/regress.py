@@ -7,12 +7,14 @@ from concurrent.futures import ThreadPoolExecutor
 
 from ... import regress, sim
 from ... import spec as specmod
-from . import bench
+from . import bench, trim
 
 CORNERS = ("tt", "ss", "ff")
 FAULT_CORNER = "ss"
 SHORT = [(c, 16) for c in CORNERS] + [("ss", 64)]        # 64/ss: the read-access row
 FULL = [(c, n) for c in CORNERS for n in (16, 64, 128)]
+TRIM_SHORT = (("tt", 16), ("ss", 16))                     # replica trim: CI sweeps the two ends and the middle
+TRIM_SHORT_CODES = (0, 4, 7)
 
 
 def _line(rid: str, corner: str, value: float | None, unit: str, note: str = "") -> regress.Line:
@@ -39,6 +41,31 @@ def stage(full: bool) -> list[regress.Line]:
             out.append(regress.row_line("read_access_64", "ss", bench.read_access("ss", 64, full=full, view=v), "ns", view=v))
         except bench.NoDecision:
             out.append(regress.row_line("read_access_64", "ss", None, "ns", view=v, none="the sense amp did not decide"))
+    out += trim_lines(full)
+    return out
+
+
+def trim_lines(full: bool) -> list[regress.Line]:
+    """Replica trim: sweep the codes, choose one per corner and height (trim.choose), hold the chosen swing
+    to the swing_strobe window and the sweep to monotonicity. Full: every code, corner, height and view;
+    short: codes 0/4/7 at tt and ss, 16 rows, schematic."""
+    lo, hi = trim.window()
+    cases = ([(c, n, v) for v in ("schematic", "extracted") for c, n in FULL] if full
+             else [(c, n, "schematic") for c, n in TRIM_SHORT])
+    codes = trim.CODES if full else TRIM_SHORT_CODES
+    out = []
+    for c, n, v in cases:
+        s = trim.sweep(c, n, v, codes)
+        code = trim.choose(s)
+        trim.record(s, code, f"python -m fast_strobe regress --only replica{' --full' if full else ''}")
+        mv = s.swing[code]
+        out.append(regress.Line(f"replica trim [{c}/{v}, {n} rows]",
+                                f"code {code} (k {s.k[code]}): {mv:.1f} mV; sweep {min(x for x in s.swing.values() if x):.0f}"
+                                f"..{max(x for x in s.swing.values() if x):.0f} mV over codes {codes[0]}..{codes[-1]}",
+                                f"{lo:g}-{hi:g} mV at the chosen code", "PASS" if lo <= mv <= hi else "FAIL"))
+        out.append(regress.Line(f"replica trim monotonic [{c}/{v}, {n} rows]",
+                                " > ".join(f"{s.swing[x]:.0f}" if s.swing[x] else "—" for x in codes),
+                                "swing falls at every code step", "PASS" if s.monotonic else "FAIL"))
     return out
 
 
@@ -55,5 +82,18 @@ def _fault_half_k(_scratch) -> tuple[bool, str]:
                                                       f"sized {mv_nom:.1f} mV")
 
 
+def _fault_dead_group(_scratch) -> tuple[bool, str]:
+    """Trim group 2 (4 steps) drawn without cells: code 4 pulls down with fewer cells than code 3, so the
+    swing rises from code 3 to 4 and the monotonicity check rejects it."""
+    sw = {}
+    for code in (3, 4):
+        r = bench.simulate("tt", 16, 1.0, False, f"replica_fault_dead_group_{code}", "schematic", code, dead_group=2)
+        a = r.accesses[r.measured]
+        sw[code] = None if a.swing is None else abs(a.swing) * 1e3
+    s = trim.Sweep("tt", 16, "schematic", sw, {})
+    return not s.monotonic, f"swing code 3 {sw[3]:.1f} mV, code 4 {sw[4]:.1f} mV (monotonic {s.monotonic})"
+
+
 regress.STAGES.append(regress.Stage("replica benches", stage))
+regress.register_fault(regress.Fault("replica trim group 2 without cells", "replica trim monotonic", _fault_dead_group))
 regress.register_fault(regress.Fault("replica pull-down halved (k_scale 0.5)", "swing_strobe window", _fault_half_k))

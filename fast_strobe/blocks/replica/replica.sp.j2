@@ -1,18 +1,28 @@
 {% import "blocks/replica/gates.sp.j2" as g %}
-* fast-strobe replica column, {{ p.rows }} rows, {{ p.k }} of {{ p.rows }} cells pull RBL down (rendered from
-* fast_strobe/blocks/replica{% if p.k != p.k_design %}; PLANTED FAULT: sized k = {{ p.k_design }}{% endif %})
-* Ports: VDD VSS RBL_PRE_N WLE SAE RBL
-*   RBL_PRE_N low = precharge RBL to VDD. WLE: the column's global wordline enable; the replica row
-*   driver (NAND2 + inverter, like a row's, sized for {{ p.k_design }} cells) drives RWL.
+* fast-strobe replica column, {{ p.rows }} rows, {{ p.k }} of {{ p.rows }} cells pull RBL down at trim code {{ p.rep }}
+* (rendered from fast_strobe/blocks/replica{% if p.base_drop %}; PLANTED FAULT: {{ p.base_drop }} always-on cells left out{% endif %}{% if p.dead_group >= 0 %}; PLANTED FAULT: trim group {{ p.dead_group }} has no cells{% endif %})
+* Ports: VDD VSS RBL_PRE_N WLE SAE RBL{% if p.rep_step %} REP0 REP1 REP2{% endif %}
+
+*   RBL_PRE_N low = precharge RBL to VDD. WLE: the column's global wordline enable.
+{% if p.rep_step %}
+*   Replica trim (3 bits REP2..REP0 from rtl/trim_reg.v, reset 4): {{ p.k_base }} always-on cells on RWL
+*   (driver NAND2(WLE, VDD) + inverter, sized for them) and three groups of {{ p.groups | join(", ") }} cells on
+*   RWL0..RWL2 (driver NAND2(WLE, REP<b>) + inverter each, sized for its group): the count is
+*   {{ p.k_base }} + {{ p.rep_step }} x code = {{ p.k_at(0) }} .. {{ p.k_at(7) }} ({{ p.k_design }} at the reset code).
+{% else %}
+*   The replica row driver (NAND2 + inverter, like a row's, sized for {{ p.k_design }} cells) drives RWL.
+{% endif %}
 *   Replica cells are the bitcell's own devices ({{ cell }}: gates of the two inverters brought out):
-*   the k active ones have GL = VDD, GR = VSS (Q forced to 0, QB to VDD) and WL = RWL, so each pulls RBL
-*   down through its pass gate and pull-down like a cell reading 0; the others have WL = VSS and Q forced
-*   to 1 (no pull on RBL, junction load only). RBLB (the replica cells' complement side) is tied to VDD.
+*   the pull-down ones have GL = VDD, GR = VSS (Q forced to 0) and WL on their row driver, so each pulls
+*   RBL down through its pass gate and pull-down like a cell reading 0 while its wordline is high; the
+*   others have WL = VSS and Q forced to 1 (no pull on RBL, junction load only). RBLB (the replica cells'
+*   complement side) is tied to VDD.
 *   RBL carries what BL carries: precharge PMOS, an equaliser PMOS (held off), a write-driver NMOS
 *   (held off), a dummy SA input (the input pair's devices, same size and bias) and the RBL inverter.
 *   RBL inverter -> 2 inverters -> SAE (RBL falling through the inverter threshold fires SAE).
 * Only sky130_fd_pr 1.8 V devices; mult equals m.
-.subckt {{ name }} VDD VSS RBL_PRE_N WLE SAE RBL
+.subckt {{ name }} VDD VSS RBL_PRE_N WLE SAE RBL{% if p.rep_step %} REP0 REP1 REP2{% endif %}
+
 {{ g.inv("BP1", "RBL_PRE_N", "RPREB", p.inv_n, p.inv_p, p.l) }}
 {{ g.inv("BP2", "RPREB", "RPCH", p.inv_n, p.inv_p, p.l, p.pch_buf_m) }}
 XPCL RBL RPCH VDD VDD sky130_fd_pr__pfet_01v8 w={{ p.pch_w }} l={{ p.l }} m=1 mult=1
@@ -25,12 +35,19 @@ XDWD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ p.wd_w }} l={{ p.l }} m=1 mult
 * below Cox·W·L: the channel is pinched off at the drain while the gate sits near VDD).
 XDSA1 VDD RBL DVS VSS sky130_fd_pr__nfet_01v8 w={{ sa_p.w_in }} l={{ sa_p.l_in }} nf={{ sa_p.nf_in }} m=1 mult=1
 XDSA2 VDD VDD DVS VSS sky130_fd_pr__nfet_01v8 w={{ sa_p.w_in }} l={{ sa_p.l_in }} nf={{ sa_p.nf_in }} m=1 mult=1
-* replica row driver
-{{ g.nand2("RD", "WLE", "VDD", "RWLB", p.drv_n, p.drv_p / 2, p.l, p.k_design) }}
-{{ g.inv("RI", "RWLB", "RWL", p.drv_n, p.drv_p, p.l, p.k_design) }}
+* replica row driver{% if p.rep_step %}s: always-on group, then the trim groups{% endif %}
+
+{% set kb = p.k_base if p.rep_step else p.k_design %}
+{{ g.nand2("RD", "WLE", "VDD", "RWLB", p.drv_n, p.drv_p / 2, p.l, kb) }}
+{{ g.inv("RI", "RWLB", "RWL", p.drv_n, p.drv_p, p.l, kb) }}
+{% for m in p.groups %}
+{{ g.nand2("RD" ~ loop.index0, "WLE", "REP" ~ loop.index0, "RWLB" ~ loop.index0, p.drv_n, p.drv_p / 2, p.l, m) }}
+{{ g.inv("RI" ~ loop.index0, "RWLB" ~ loop.index0, "RWL" ~ loop.index0, p.drv_n, p.drv_p, p.l, m) }}
+{% endfor %}
 {% for i in range(p.rows) %}
-{% if i < p.k %}
-XRC{{ i }} RBL VDD RWL VDD VSS VDD VSS {{ cell }}
+{% set wl = rwl_of(i) %}
+{% if wl %}
+XRC{{ i }} RBL VDD {{ wl }} VDD VSS VDD VSS {{ cell }}
 {% else %}
 XRC{{ i }} RBL VDD VSS VDD VSS VSS VDD {{ cell }}
 {% endif %}

@@ -1,1 +1,1 @@
-"""Offset trim bank (4-bit magnitude + sign, PMOS varactors on the drain nodes) and its calibration."""
+"""Offset trim bank (4-bit magnitude + sign, NMOS varactors on the drain nodes) and its calibration."""

@@ -48,7 +48,9 @@ class Transfer:
 
     @property
     def step_max(self) -> float:
-        return max(abs(s) for s in self.steps)
+        # differences of SAR results (multiples of 0.05 mV): round away the float residue (1e-18 V),
+        # so that a step of exactly the tester's 1.00 mV reads 1.00, not 1.0000000000000009
+        return round(max(abs(s) for s in self.steps), 9)
 
     @property
     def dnl(self) -> list[float]:
@@ -62,7 +64,7 @@ class Transfer:
     @property
     def range(self) -> float:
         z = self.at(0)
-        return min(abs(self.at(max(self.codes)) - z), abs(self.at(min(self.codes)) - z))
+        return round(min(abs(self.at(max(self.codes)) - z), abs(self.at(min(self.codes)) - z)), 9)
 
 
 def transfer(corner: str, full: bool = False, sa: SenseAmpParams | None = None, tp: TrimParams | None = None,

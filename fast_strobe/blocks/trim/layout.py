@@ -1,19 +1,22 @@
 """Trim-bank layout generator (Python -> Magic Tcl): fs_trim_bank drawn to the regular sky130 rules.
 
-The bank (trim_bank.sp.j2) is 32 PMOS varactors: for every enable net one device on Di+ and one on Di-,
-of different lengths. Each enable is therefore one poly COLUMN crossing two diffusion rows, its gate
-drawn at one length over one row and at the other length over the other row; the column narrows to a
-0.15 um connector between the rows, where it is contacted (poly -> li -> met1 pad, the enable's pin).
-Two such pair rows, stacked with the Di- rows facing an n+ tap strip (VDD):
+The bank (trim_bank.sp.j2) is 32 NMOS varactors: on every enable net one device with its gate on Di+ and
+one with its gate on Di-, of different lengths, source and drain on the enable. Each enable is therefore
+one n-diffusion ISLAND (current vertical) crossed by two poly rows: Di- low, Di+ high, each gate drawn at
+its own length (Di- gates share their bottom edge, Di+ gates their top edge). Three contacts per island
+(below, between and above the gates) on one li strip; the enable's pin is a met1 pad on the middle one.
+The poly rows end in contacted pads off the islands (Di- on the right, Di+ on the left) whose met1 runs
+to a full-width strip: Di- below the islands, Di+ above. Two such pair rows (ENP*, then ENN*):
 
-    y ^  Di+ row    | ENP_N3 ENP3 ENP_N2 ENP2 ENP_N1 ENP1 ENP_N0 ENP0 columns (pair row A)
-      |  Di- row    |
-      |  VDD n+ tap
-      |  Di- row    | ENN_N3 ENN3 ... ENN0 columns (pair row B)
-      |  Di+ row    |
-Every diffusion contact is its row's node (li strip + met1 strip); the two Di+ rows meet on a met2 strap
-met1 strap left of the diffusion, the two Di- rows on one right of it (pins DIP / DIN on row A's met1
-strips). No met2 or above: the tile runs bit lines over the bank.
+    y ^  Di+ strip (met1)       ENN row: ENN_N3 ENN3 ENN_N2 ... ENN0 islands, Di+ poly high, Di- poly low
+      |  Di- strip
+      |  Di+ strip              ENP row: ENP_N3 ENP3 ... ENP0 islands
+      |  Di- strip (met1)
+      |  p+ tap (VSS, met1; another above the top strip, so that both nodes see the same surroundings)
+The two Di+ strips meet on a met1 strap left of the islands, the two Di- strips on one right of them
+(pins DIP on the top strip, DIN on the bottom strip, full width: the tile lands the sense amp's wires
+there). No met2 or above: the tile runs bit lines over the bank. Di touches no diffusion: the varactors'
+junctions sit on the static enables.
 
 Planted fault (generator option): `short_rows` draws a met1 bridge from DIP to DIN (LVS must fail).
 
@@ -23,7 +26,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import math
 import os
 import sys
 import time
@@ -35,130 +37,136 @@ from . import netlist
 from .params import TrimParams, default, ports
 
 CELL = netlist.NAME
+SUPPLY = "VSS"         # the bank's supply pin: the varactors' body (p+ taps)
 LICON = 0.17
 GATE_LICON = 0.055     # licon.11
 DIFF_END = 0.06        # licon.5c
 ENDCAP = 0.13          # poly.8
 POLY_SP = 0.21         # poly.2
 POLY_W = 0.15
+DIFF_SP = 0.27         # difftap.3
+PLICON_DIFF = 0.19     # licon.14: poly contact to diffusion
 PAD = (0.27, 0.33)     # poly pad over a poly contact (licon.8 / licon.8a)
 LI_W = 0.17
 LI_ENC1 = 0.08         # li.5
 M1_PAD = (0.29, 0.32)
 M1_STRIP = 0.29
-STRAP_W = 0.29       # met1 straps joining the rows of one node
-STRAP_OUT = 0.16     # strap to the diffusion edge (met1.2 0.14 to the other rows' strips)
-ROWS_GAP = 0.50      # between the two pair rows: endcaps 0.13 + poly.2 0.21 (diffusions of the same node)
+M1_SP = 0.14
+STRAP_W = 0.29         # met1 straps joining the rows of one node
+STRIP_GAP = 0.20       # island diffusion edge to the met1 strip beyond it (li/met1 only there: margin)
 TAP_H = 0.29
-ROW_TAP = 0.40         # diffusion row to an n+ tap strip
-NW_ENC = 0.18          # nwell.5a over pdiff / tap
-
-
-def _left(x: float, L: float) -> float:
-    """Left edge of a gate of length L centred (to the grid) on x: both edges on the 5 nm grid."""
-    return snap(x - math.floor(L / 2 / 0.005 + 1e-9) * 0.005)
+TAP_M1 = 0.34          # tap met1 height: the tile lands a via1 (0.26) on it, 0.03 all round
+TAP_GAP = 0.30         # Di- strip to the p+ tap strip below it
 
 
 def columns(p: TrimParams, side: str) -> list[tuple[str, float, float]]:
-    """(enable net, gate length over the Di<side> row, gate length over the other row), MSB first."""
+    """(enable net, gate length on Di+, gate length on Di-), MSB first: on EN<s>_N<i> the long device
+    is on Di<s>, on EN<s><i> on the other node (trim_bank.sp.j2)."""
     out = []
     for i in reversed(range(p.bits)):
         if i == p.fault_dead_bit:
             continue
-        out += [(f"EN{side}_N{i}", p.l_big(i), p.l_u), (f"EN{side}{i}", p.l_u, p.l_big(i))]
+        lg, sh = p.l_big(i), p.l_u
+        own_p = side == "P"
+        out += [(f"EN{side}_N{i}", lg if own_p else sh, sh if own_p else lg),
+                (f"EN{side}{i}", sh if own_p else lg, lg if own_p else sh)]
     return out
 
 
-def pair_row(p: TrimParams, side: str, near: str, far: str) -> tuple[Canvas, float, float]:
-    """Pair row of side `side`'s enables: diffusion of node `near` on y [0, W] (gates at the 'other' length
-    when near is not Di<side>), of node `far` on top. Returns (canvas, width, height)."""
+def pair_row(p: TrimParams, side: str) -> tuple[Canvas, float, float, dict]:
+    """Pair row of side `side`'s enables, islands from x = 0, diffusion from y = 0. Returns (canvas,
+    width of the islands' span, top of the diffusion, {net: strip y centre}); the Di+ pad sits at x < 0, the
+    Di- pad beyond the width."""
     cv = Canvas()
     W = p.w_u
     cols = columns(p, side)
-    # gate lengths: bottom (near) row and top (far) row
-    own = f"DI{side}"
-    lb = [lo if near == own else lx for _, lo, lx in cols]
-    lt = [lo if far == own else lx for _, lo, lx in cols]
-    # column centres: contacted gaps on both rows; narrow connectors and staggered pads in the middle
-    xs = [snap(DIFF_END + LICON + GATE_LICON + max(lb[0], lt[0]) / 2 + 0.005)]
-    for k in range(1, len(cols)):
-        gap = max((lb[k - 1] + lb[k]) / 2, (lt[k - 1] + lt[k]) / 2) + LICON + 2 * GATE_LICON
-        xs.append(snap(xs[-1] + gap + 0.01))     # + 2 grid steps: room to put every contact on the grid
-    width = snap(xs[-1] + max(lb[-1], lt[-1]) / 2 + GATE_LICON + LICON + DIFF_END)
-    y_pad1 = snap(W + ENDCAP + POLY_SP + PAD[1] / 2)
-    y_pad2 = snap(y_pad1 + PAD[1] + POLY_SP)
-    y_top = snap(y_pad2 + PAD[1] / 2 + POLY_SP + ENDCAP)        # far row's bottom edge
-    height = snap(y_top + W)
-    for y0, ls, net in ((0.0, lb, near), (y_top, lt, far)):
-        cv.r("pdiff", 0, y0, width, y0 + W)
-        # contacts in every gap and at both ends
-        edges = [(_left(xs[k], ls[k]), snap(_left(xs[k], ls[k]) + ls[k])) for k in range(len(cols))]
-        cxs = [snap(edges[0][0] - GATE_LICON - LICON / 2 - 0.0025)]
-        cxs += [snap((edges[k][1] + edges[k + 1][0]) / 2 - 0.0025) for k in range(len(cols) - 1)]
-        cxs.append(snap(edges[-1][1] + GATE_LICON + LICON / 2 + 0.0025))
-        cxs = [c + (0.005 if round(c / 0.005) % 1 else 0) for c in cxs]
-        yc = y0 + W / 2
-        for x in cxs:
-            cv.sq("pdiffc", x, yc, LICON)
-            cv.sq("viali", x, yc, LICON)
-        cv.r("locali", cxs[0] - LICON / 2 - LI_ENC1, yc - LI_W / 2, cxs[-1] + LICON / 2 + LI_ENC1, yc + LI_W / 2)
-        cv.r("metal1", cxs[0] - 0.115, yc - M1_STRIP / 2, cxs[-1] + 0.115, yc + M1_STRIP / 2)
-    for k, (en, _, _) in enumerate(cols):
-        x = xs[k]
-        cv.r("poly", _left(x, lb[k]), -ENDCAP, _left(x, lb[k]) + lb[k], W + ENDCAP)                 # near-row gate
-        cv.r("poly", _left(x, lt[k]), y_top - ENDCAP, _left(x, lt[k]) + lt[k], height + ENDCAP)     # far-row gate
-        cv.r("poly", _left(x, POLY_W), W, _left(x, POLY_W) + POLY_W, y_top)                          # connector
-        yp = y_pad1 if k % 2 == 0 else y_pad2
-        cv.r("poly", x - PAD[0] / 2, yp - PAD[1] / 2, x + PAD[0] / 2, yp + PAD[1] / 2)
-        cv.sq("polycont", x, yp, LICON)
-        cv.r("locali", x - LI_W / 2, yp - LICON / 2 - LI_ENC1, x + LI_W / 2, yp + LICON / 2 + LI_ENC1)
-        cv.sq("viali", x, yp, LICON)
-        cv.r("metal1", x - M1_PAD[0] / 2, yp - M1_PAD[1] / 2, x + M1_PAD[0] / 2, yp + M1_PAD[1] / 2)
-        cv.label(en, "metal1", x, yp)
-    return cv, width, height
+    pitch = snap(W + DIFF_SP)
+    xs = [snap(k * pitch) for k in range(len(cols))]
+    width = snap(xs[-1] + W)
+    l_p = [c[1] for c in cols]
+    l_n = [c[2] for c in cols]
+    y_a = snap(DIFF_END + LICON + GATE_LICON)                      # Di- gates' common bottom edge
+    # Di+ gates' common top edge: a Di- endcap and the neighbour's Di+ endcap (0.01 apart in x) keep poly.2,
+    # and every island keeps a contacted gap between its two gates
+    span = max(max(l_n) + max(l_p) + POLY_SP, max(a + b for a, b in zip(l_n, l_p)) + LICON + 2 * GATE_LICON)
+    y_b = snap(y_a + span)
+    top = snap(y_b + GATE_LICON + LICON + DIFF_END)
+    for k, (en, lp, ln) in enumerate(cols):
+        x0 = xs[k]
+        xc = snap(x0 + W / 2)
+        cv.r("ndiff", x0, 0, x0 + W, top)
+        cv.r("poly", x0 - ENDCAP, y_a, x0 + W + ENDCAP, y_a + ln)           # Di- gate
+        cv.r("poly", x0 - ENDCAP, y_b - lp, x0 + W + ENDCAP, y_b)           # Di+ gate
+        y_mid = snap((y_a + ln + y_b - lp) / 2)
+        ys = [snap(DIFF_END + LICON / 2), y_mid, snap(top - DIFF_END - LICON / 2)]
+        for y in ys:
+            cv.sq("ndiffc", xc, y, LICON)
+        cv.r("locali", xc - LI_W / 2, ys[0] - LICON / 2 - LI_ENC1, xc + LI_W / 2, ys[-1] + LICON / 2 + LI_ENC1)
+        cv.sq("viali", xc, y_mid, LICON)
+        cv.r("metal1", xc - M1_PAD[0] / 2, y_mid - M1_PAD[1] / 2, xc + M1_PAD[0] / 2, y_mid + M1_PAD[1] / 2)
+        cv.label(en, "metal1", xc, y_mid)
+        if k + 1 < len(cols):       # poly between islands: the shorter neighbour's height (no notch)
+            x1 = xs[k + 1]
+            cv.r("poly", x0 + W, y_a, x1, y_a + min(ln, l_n[k + 1]))
+            cv.r("poly", x0 + W, y_b - min(lp, l_p[k + 1]), x1, y_b)
+    # contacted poly pads off the islands: Di+ on the left, Di- on the right; met1 to the strips
+    y_n = snap(-STRIP_GAP - M1_STRIP / 2)                 # Di- strip, below the islands
+    y_p = snap(top + STRIP_GAP + M1_STRIP / 2)            # Di+ strip, above
+    off = PLICON_DIFF + LICON / 2
+    for net, xp, yr, xe, ys in (("DIP", snap(-off), y_b - POLY_W / 2, 0.0, y_p),
+                                ("DIN", snap(width + off), y_a + POLY_W / 2, width, y_n)):
+        yr = snap(yr)
+        cv.r("poly", min(xe, xp), yr - POLY_W / 2, max(xe, xp), yr + POLY_W / 2)
+        # the pad reaches the end island's endcap (no 0.01 um poly notch between them)
+        edge = xe - ENDCAP if xp < xe else xe + ENDCAP
+        cv.r("poly", xp - PAD[0] / 2, yr - PAD[1] / 2, xp + PAD[0] / 2, yr + PAD[1] / 2)
+        cv.r("poly", min(edge, xp), yr - PAD[1] / 2, max(edge, xp), yr + PAD[1] / 2)
+        cv.sq("polycont", xp, yr, LICON)
+        cv.r("locali", xp - LI_W / 2, yr - LICON / 2 - LI_ENC1, xp + LI_W / 2, yr + LICON / 2 + LI_ENC1)
+        cv.sq("viali", xp, yr, LICON)
+        cv.r("metal1", xp - M1_PAD[0] / 2, yr - M1_PAD[1] / 2, xp + M1_PAD[0] / 2, yr + M1_PAD[1] / 2)
+        cv.r("metal1", xp - M1_PAD[0] / 2, min(yr, ys - M1_STRIP / 2), xp + M1_PAD[0] / 2, max(yr, ys + M1_STRIP / 2))
+    return cv, width, top, {"DIN": y_n, "DIP": y_p}
 
 
 def bank(p: TrimParams | None = None, short_rows: bool = False) -> Canvas:
     p = p or default()
-    a, wa, ha = pair_row(p, "P", "DIN", "DIP")      # pair row A (ENP*): Di- at the bottom, Di+ on top
-    b, wb, hb = pair_row(p, "N", "DIN", "DIP")      # pair row B (ENN*): the same order
+    a, wa, _, sa = pair_row(p, "P")
+    b, wb, _, sb = pair_row(p, "N")
     width = max(wa, wb)
-    W = p.w_u
     cv = Canvas()
-    pitch = ha + 2 * ROW_TAP + TAP_H                # A, then a tap strip, then B: the two nodes see the same
-    yb = pitch                                      # surroundings (each has one row above and one below a tap)
+    yb = snap(sa["DIP"] - sb["DIN"] + M1_STRIP + M1_SP)       # row B's Di- strip above row A's Di+ strip
     cv.place(a, 0, 0)
     cv.place(b, 0, yb)
-    rows = {"DIN": [W / 2, yb + W / 2], "DIP": [ha - W / 2, yb + hb - W / 2]}
-    x1, x2 = width + STRAP_OUT, width + STRAP_OUT + STRAP_W
-    xs = {"DIN": (x1, x2), "DIP": (width - x2, width - x1)}     # Di- strap right, Di+ strap left (mirror)
-    for net, ys in rows.items():
-        l, r = xs[net]
-        cv.r("metal1", l, ys[0] - M1_STRIP / 2, r, ys[1] + M1_STRIP / 2)
-        for y in ys:
-            if net == "DIN":
-                cv.r("metal1", width - 0.3, y - M1_STRIP / 2, r, y + M1_STRIP / 2)
-            else:
-                cv.r("metal1", l, y - M1_STRIP / 2, 0.3, y + M1_STRIP / 2)
-        # pins on row A's strips (full width: the tile lands the sense amp's wires on them)
-        cv.label(net, "metal1", width / 2, ys[0])
-    # n+ tap strips (VDD): below A and above B with met1 (the tile's VDD lands on the bottom one), and
-    # between A and B on li only (both straps cross its level on met1); the n-well joins them
-    y_t = {"bot": -ROW_TAP - TAP_H / 2, "mid": ha + ROW_TAP + TAP_H / 2, "top": yb + hb + ROW_TAP + TAP_H / 2}
-    txs = [0.3 + 0.5 * i for i in range(int((width - 0.6) / 0.5) + 1)]
-    for k, yt in y_t.items():
-        cv.r("nsubdiff", 0, yt - TAP_H / 2, width, yt + TAP_H / 2)
+    pad_x = PLICON_DIFF + LICON / 2 + M1_PAD[0] / 2            # outer edge of the rows' poly-pad met1
+    xl = snap(-pad_x - M1_SP - STRAP_W)                        # Di+ strap (left)
+    xr = snap(width + pad_x + M1_SP)                           # Di- strap (right)
+    ys = {"DIN": (sa["DIN"], yb + sb["DIN"]), "DIP": (sa["DIP"], yb + sb["DIP"])}
+    h = M1_STRIP / 2
+    # Di- strips: row A's across the whole bank (pin), row B's from the right strap to short of the left one
+    cv.r("metal1", xl, ys["DIN"][0] - h, xr + STRAP_W, ys["DIN"][0] + h)
+    cv.r("metal1", xl + STRAP_W + M1_SP, ys["DIN"][1] - h, xr + STRAP_W, ys["DIN"][1] + h)
+    cv.r("metal1", xr, ys["DIN"][0] - h, xr + STRAP_W, ys["DIN"][1] + h)
+    # Di+ strips: row B's across the whole bank (pin), row A's from the left strap to short of the right one
+    cv.r("metal1", xl, ys["DIP"][1] - h, xr + STRAP_W, ys["DIP"][1] + h)
+    cv.r("metal1", xl, ys["DIP"][0] - h, xr - M1_SP, ys["DIP"][0] + h)
+    cv.r("metal1", xl, ys["DIP"][0] - h, xl + STRAP_W, ys["DIP"][1] + h)
+    cv.label("DIN", "metal1", width / 2, ys["DIN"][0])
+    cv.label("DIP", "metal1", width / 2, ys["DIP"][1])
+    # p+ tap strips (VSS), li + met1, below and above the bank: each node's outer strip then faces a tap
+    # (the same surroundings, same capacitance); the tile's VSS lands on the bottom one (the pin)
+    txs = [snap(xl + 0.3 + 0.5 * i) for i in range(int((xr + STRAP_W - xl - 0.6) / 0.5) + 1)]
+    y_t = [snap(ys["DIN"][0] - h - TAP_GAP - TAP_H / 2), snap(ys["DIP"][1] + h + TAP_GAP + TAP_H / 2)]
+    for yt in y_t:
+        cv.r("psubdiff", xl, yt - TAP_H / 2, xr + STRAP_W, yt + TAP_H / 2)
         for x in txs:
-            cv.sq("nsubdiffcont", x, yt, LICON)
-            if k != "mid":
-                cv.sq("viali", x, yt, LICON)
+            cv.sq("psubdiffcont", x, yt, LICON)
+            cv.sq("viali", x, yt, LICON)
         cv.r("locali", txs[0] - 0.165, yt - LI_W / 2, txs[-1] + 0.165, yt + LI_W / 2)
-        if k != "mid":
-            cv.r("metal1", txs[0] - 0.115, yt - 0.145, txs[-1] + 0.115, yt + 0.145)
-    cv.label("VDD", "metal1", width / 2, y_t["bot"])
-    if short_rows:   # planted fault: a met1 bridge from the Di+ strap to the Di- strap over the li-only tap
-        cv.r("metal1", xs["DIP"][0], y_t["mid"] - 0.1, xs["DIN"][1], y_t["mid"] + 0.1)
-    cv.r("nwell", -NW_ENC, y_t["bot"] - TAP_H / 2 - NW_ENC, width + NW_ENC, y_t["top"] + TAP_H / 2 + NW_ENC)
+        cv.r("metal1", txs[0] - 0.115, yt - TAP_M1 / 2, txs[-1] + 0.115, yt + TAP_M1 / 2)
+    cv.label("VSS", "metal1", width / 2, y_t[0])
+    if short_rows:   # planted fault: a met1 bridge from the Di+ strap to the Di- strap above row A
+        cv.r("metal1", xl, ys["DIP"][0] - h, xr + STRAP_W, ys["DIP"][0] + h)
     return cv
 
 

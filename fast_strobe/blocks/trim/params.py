@@ -1,16 +1,21 @@
-"""Trim-bank parameters. One varactor = one PMOS with source and drain on a drain node Di, gate on an
-active-low enable, body on VDD. Enabled (gate at VSS) while Di sits near VDD the channel is inverted and
-Di sees the gate capacitance Cox·W·L; disabled (gate at VDD) the channel is off and Di sees only the
-overlap and junctions, present in both states.
+"""Trim-bank parameters. One varactor = one NMOS with its gate on a drain node Di, source and drain on an
+active-low enable, body on VSS. Enabled (source/drain at VSS) the channel is inverted for the whole of
+Di's fall (Vgs = Di, from VDD down to the latch trip, well above Vtn) and Di sees the gate capacitance
+Cox·W·L; disabled (source/drain at VDD, Vgs = Di - VDD <= 0) only the overlaps, present in both states.
+The junctions sit on the enables (static), not on Di.
 
-The smallest varactor the rules allow (0.42 x 0.15 um, ~0.5 fF) moves the offset by ~2.3 mV at tt
-(measured), more than the 1 mV step. A unit is therefore a differential pair of varactors on one enable:
-a long one on the node the sign selects and a short one (l_u) on the other node. The differential
-capacitance is Cox·W·(L_long − l_u) (overlaps and junctions cancel); the common part, Cox·W·l_u per unit
-on both nodes, slows both and compresses the transfer. Bit i is therefore ONE pair whose long device is
-l_u + dl·2**i: the differential capacitance Cox·W·dl·2**i is binary by construction, to first order (the same W and the
-same short-channel edges on both devices cancel), and the common part grows by one short device per bit
-instead of one per unit."""
+Why NMOS (session 4): the PMOS varactor first drawn here (source/drain on Di, gate on the enable, Vsg = Di)
+runs out of inversion as Di falls towards |Vtp| at ss/-40 C: its capacitance per code was 1.5x lower at ss
+than at ff on the extracted cell, on top of the sense amp's own 1.5x (its sensitivity to an ideal
+capacitor on Di). The NMOS one keeps Vgs - Vtn larger: 1.13x (reports/trim-iteration.md).
+
+The smallest varactor the rules allow (0.42 x 0.15 um, ~0.5 fF) moves the offset by more than the 1 mV
+step. A unit is therefore a differential pair of varactors on one enable: a long one on the node the sign
+selects and a short one (l_u) on the other node. The differential capacitance is Cox·W·(L_long − l_u)
+(overlaps cancel); the common part, Cox·W·l_u per unit on both nodes, slows both and compresses the
+transfer. Bit i is therefore ONE pair whose long device is l_u + dl·2**i: the differential capacitance
+Cox·W·dl·2**i is binary by construction (the same W and the same short-channel edges on both devices
+cancel), and the common part grows by one short device per bit instead of one per unit."""
 from __future__ import annotations
 
 from dataclasses import dataclass, replace
@@ -22,11 +27,11 @@ class TrimParams:
     bits: int = 4
     w_u: float = 0.42
     l_u: float = 0.15       # the short varactor
-    # long varactor of bit i. Nominal l_u + 0.035 * 2**i; the measured bit weights (tt transfer, steps at
-    # codes 1->2, 3->4, 7->8) were 1 : 1.95 : 3.75 : 7.15 (a long gate gives less capacitance per length
-    # on the falling drain node), so bits 1-3 are lengthened by 2/1.95, 4/3.75, 8/7.15 (5 nm grid).
-    l_long: tuple = (0.185, 0.22, 0.30, 0.465)
-    model: str = "sky130_fd_pr__pfet_01v8"
+    # long varactor of bit i: l_u + 0.045 * 2**i. Measured per um of length difference (tt, schematic):
+    # 18.6 / 19.3 / 19.7 / 19.8 mV for bits 0-3, binary to within 6 %, so no per-bit correction. 0.045 um
+    # puts the ss LSB (the smallest) above range/15 (reports/trim-iteration.md).
+    l_long: tuple = (0.195, 0.24, 0.33, 0.51)
+    model: str = "sky130_fd_pr__nfet_01v8"
     # planted-fault option: bit `fault_dead_bit` drawn with no unit (a missing capacitor), -1 = none
     fault_dead_bit: int = -1
 
@@ -48,7 +53,7 @@ def default() -> TrimParams:
 
 
 def ports(bits: int = 4) -> list[str]:
-    return (["VDD", "DIP", "DIN"] + [f"ENP_N{i}" for i in range(bits)] + [f"ENN_N{i}" for i in range(bits)]
+    return (["VSS", "DIP", "DIN"] + [f"ENP_N{i}" for i in range(bits)] + [f"ENN_N{i}" for i in range(bits)]
             + [f"ENP{i}" for i in range(bits)] + [f"ENN{i}" for i in range(bits)])
 
 

@@ -7,7 +7,7 @@ from __future__ import annotations
 from dataclasses import replace
 
 from ... import pdk, regress, sim
-from . import bench, calibrate, layout, netlist
+from . import bench, calibrate, cost, layout, netlist
 from .params import default
 
 CORNERS = ("tt", "ss", "ff")
@@ -62,6 +62,10 @@ def stage(full: bool) -> list[regress.Line]:
         out.append(regress.row_line("vos_residual", c, w * 1e3, "mV", f" (worst of {n}, codes {[x.code for x in smp]})"))
     if full:
         out += extracted(s)
+        for c in CORNERS:
+            m = cost.measure(c)
+            out.append(regress.Line(f"trim cost [{c}/schematic]", cost.record(c, m).split(": ", 1)[1][:110],
+                                    "decides at codes 0, +-15", "PASS" if cost.decided(m) else "FAIL"))
     return out
 
 

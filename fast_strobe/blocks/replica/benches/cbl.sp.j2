@@ -17,7 +17,7 @@ VBL bl 0 DC {{ vbl }} AC 1
 VBLB blb 0 DC {{ vdd }}
 VRBL rbl 0 DC {{ vbl }} AC 1
 XCOL vdd vss pre_n wl_en we wd sae bl blb q qb wle {% for i in range(rows) %}sel{{ i }} {% endfor %}{{ column }}
-XREP vdd vss rbl_pre_n wle sae rbl {{ replica }}
+XREP vdd vss rbl_pre_n wle sae rbl{% for b in range(rep_pins) %} vss{% endfor %} {{ replica }}
 .ic {% for node, v in ics %}v({{ node }})={{ v }} {% endfor %}
 
 .control

@@ -19,7 +19,11 @@ CWBLB blb 0 {{ c_wire_bl_fF }}f
 CWRBL rbl 0 {{ c_wire_rbl_fF }}f
 * --- the read path
 XCOL vdd vss pre_n wl_en we wd sae bl blb q qb wle {% for i in range(rows) %}sel{{ i }} {% endfor %}{{ column }}
-XREP vdd vss rbl_pre_n wle sae rbl {{ replica }}
+XREP vdd vss rbl_pre_n wle sae rbl{% for b in rep_bits %} rep{{ loop.index0 }}{% endfor %} {{ replica }}
+{% for b in rep_bits %}
+* replica trim bit {{ loop.index0 }} (code {{ rep }}): an ideal level standing in for rtl/trim_reg.v's rep output
+VREP{{ loop.index0 }} rep{{ loop.index0 }} 0 {{ vdd * b }}
+{% endfor %}
 * --- timing controller in the loop: CLK, RST_N, RD and the analog SAE in; PRE_N, RBL_PRE_N, WL_EN out
 aadc [{{ adc_in | join(" ") }}] [{{ adc_out | join(" ") }}] ctrl_adc
 .model ctrl_adc adc_bridge(in_low={{ 0.5 * vdd }} in_high={{ 0.5 * vdd }} rise_delay={{ t_adc }} fall_delay={{ t_adc }})

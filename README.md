@@ -50,9 +50,10 @@ status 2; a failed sign-off is exit status 1. Times: `reports/benchmarks-compile
 
 Pins (LEF/Liberty/Verilog spelling): VDD VSS, SAE (clock: all sense amps), BL[i] BLB[i] (inputs of sense amp
 i), Q[i] QB[i], trim enables ENP_N/ENN_N/ENP/ENN[4i+b] (from the trim register, rtl/trim_reg.v), and the
-replica column's RBL_PRE_N, WLE in and RSAE out (the timing controller, rtl/timing_ctrl.v, turns RSAE into SAE).
+replica column's RBL_PRE_N, WLE in and RSAE out (the timing controller, rtl/timing_ctrl.v, turns RSAE into SAE),
+and its trim code REP0..REP2 (rtl/trim_reg.v's rep[2:0], reset 3'b100: how many replica cells pull down).
 
-## Status (session 3)
+## Status (session 4)
 
 | issue | state |
 |---|---|
@@ -60,7 +61,7 @@ replica column's RBL_PRE_N, WLE in and RSAE out (the timing controller, rtl/timi
 | sense amp schematic and benches | benches done; iteration 2 (`reports/sa-iteration.md`) decides at every corner; the table is still not met (CLK-to-Q at ss, energy, kickback, noise): see `reports/faults.md`, `reports/spec-check.txt`. Session 3: the rows conflict for this topology at the bitline common mode (`reports/sa-iteration-3.md`: drain overshoot above VDD from the pair's channel charge, σ(Vos) at ff vs energy at ff, no candidate near 300 ps at ss); waiting for a decision on topology / common mode / rows |
 | sense-amp layout | DRC/LVS clean at the iteration-2 sizes (5.82 µm wide, within two bitcell pitches), extracted benches (C-only offset/noise, R+C delay/energy/kickback) in sign-off |
 | bitcell / replica | bitcell, column, replica column layout (16/64/128 rows clean), swing and read access benches, 16×16 write/read pattern test at tt/ss/ff |
-| trims | complementary binary-length PMOS-varactor trim bank (schematic + layout clean), transfer bench, calibration from SAR measurements, extracted sign-off |
+| trims | offset: complementary binary-length trim bank, NMOS varactors since session 4 (schematic + layout clean), transfer bench, calibration from SAR measurements, extracted sign-off, cost bench (CLK-to-Q/energy with the bank); step/range rows still fail at some corner/view: the sense amp's own sensitivity to a drain-node capacitance moves 1.5–2× between ss and ff (`reports/trim-iteration.md`). Replica: 3-bit pull-down-count trim (schematic, layout clean at 16/64/128 rows, macro pins), sweep and calibration per corner and height |
 | compiler | `fast-strobe build` with every view; 16×8, 64×32, 128×64 clean |
 
 CI grades the spec rows of the blocks listed as `delivered` in `spec/spec.toml`; rows of other blocks run
