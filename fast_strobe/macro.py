@@ -292,7 +292,11 @@ def build(rows: int, cols: int, out: Path, cell: str, corners=("tt", "ss", "ff")
     facts = {"cell": cell, "rows × cols": f"{rows} × {cols}", "size (um)": " × ".join(map(str, blocks["join"]["size_um"])),
              "sense-amp pitch (um)": blocks["tile"]["pitch_um"],
              "DRC (magic / klayout), macro": f"{so['drc_magic']} / {so['drc_klayout']}", "LVS, macro": so["lvs"],
-             "replica k of N": Path(blocks["replica"]["gds"]).stem.split("_k")[-1] + f" of {rows}"}
+             "replica k of N (at the reset code)": f"{blocks['replica']['k_design']} of {rows}"}
+    from .blocks.replica.params import default as rp_default
+    rp = rp_default(rows)
+    facts["replica trim (REP2..0)"] = (f"{rp.k_base} + {rp.rep_step} × code cells pull down ({rp.k_at(0)} … {rp.k_at(7)}); "
+                                       f"reset code {rp.rep_reset} (rtl/trim_reg.v parameter REP_RESET = 3'd{rp.rep_reset})")
     for c, (_, m) in libs.items():
         facts[f"SAE→Q rise/fall, middle of table ({c})"] = f"{m['sae_q_rise']:.3f} / {m['sae_q_fall']:.3f} ns"
         facts[f"WLE→RSAE ({c})"] = f"{m['wle_rsae']:.3f} ns"

@@ -25,21 +25,18 @@ def runs():
         return nom.result(), half.result()
 
 
-def test_k_comes_from_the_sizing_with_room_for_the_trim_and_the_fault_halves_it():
-    """At the reset code the count is the sized k where three trim steps above it fit in the column (64,
-    128 rows); at 16 rows the sized k is the whole column, so the reset count is 3 below it and the top
-    code is the whole column. The fault takes its cells from the always-on group."""
+def test_k_comes_from_the_sizing_and_the_trim_spans_it_and_the_fault_halves_it():
+    """At the reset code the count is the sized k; the 8 codes step by k/8 cells; where three steps above
+    k do not fit in the column (16 rows: the sizing wants all 16) the top code is the whole column and it
+    is the reset code. The fault draws every pull-down group with half its cells."""
     k = sizing.cached().replica["k"]
-    assert (default(16).k_design, default(16).rep_step, default(16).k_at(7)) == (16 - 3, 1, 16) and k[16] == 16
-    for n in (64, 128):
-        p = default(n)
-        assert p.k == p.k_design == k[n] and p.rep_step == max(1, round(k[n] / 8))
-        assert p.k_cells == k[n] + 3 * p.rep_step <= n
     for n in (16, 64, 128):
         p, f = default(n), default(n, k_scale=0.5)
+        assert p.k == p.k_design == p.k_at(p.rep_reset) == k[n] and p.rep_step == max(1, round(k[n] / 8))
         assert [p.k_at(c) for c in range(8)] == [p.k_base + p.rep_step * c for c in range(8)]
-        assert f.k == p.k_design - min(p.k_base, p.k_design - p.k_design // 2) and f.k_design == p.k_design
-    assert default(16, k_scale=0.5).k == default(16).k_design // 2
+        assert p.k_cells <= n and f.k_design == p.k_design and f.k == p.k // 2
+    assert (default(16).rep_reset, default(16).k_at(7)) == (7, 16)
+    assert (default(64).rep_reset, default(128).rep_reset) == (4, 4)
     lo, hi = sorted((k[16], k[64]))
     assert lo <= k_sized(40) <= hi  # interpolated between the sized heights
 
@@ -58,8 +55,8 @@ def test_netlists_use_kit_devices_only_and_wire_k_pull_downs():
     assert len(cells) == ROWS and all(bl == "RBL" for bl, *_ in cells)
     # always-on cells on RWL (less the fault's), trim group b's on RWL<b>, every other cell off
     on = {wl: sum(1 for c in cells if c[1] == wl) for wl in ("RWL", "RWL0", "RWL1", "RWL2")}
-    assert on == {"RWL": p.k_base - p.base_drop, "RWL0": p.groups[0], "RWL1": p.groups[1], "RWL2": p.groups[2]}
-    assert p.base_drop > 0 and p.k == p.k_design // 2
+    assert on == {"RWL": p.k_base // 2, "RWL0": p.groups[0] // 2, "RWL1": p.groups[1] // 2, "RWL2": p.groups[2] // 2}
+    assert p.k == p.k_design // 2
     assert all((gl, gr) == ("VDD", "VSS") for _, wl, gl, gr in cells if wl != "VSS")   # Q forced to 0
     assert all((wl, gl) == ("VSS", "VSS") for _, wl, gl, _ in cells if wl not in on)  # off, Q = 1
     # the trim code is the replica's input: a driver per group, sized for it, gated by its REP bit
@@ -130,8 +127,9 @@ def test_replica_trim_choice_reads_only_the_sweep():
 
 
 def test_replica_trim_moves_the_swing_the_documented_way(runs):
-    """More pull-down cells (higher code) fire SAE earlier: less swing. Code 7 at 16 rows is the whole column."""
+    """Fewer pull-down cells (a lower code) fire SAE later: more swing. At 16 rows the reset code is the top
+    one (the whole column)."""
     nom, _ = runs
-    top = bench.simulate("ss", ROWS, 1.0, False, "replica_test_ss16_code7", "schematic", 7)
-    assert top.k == ROWS and nom.k == default(ROWS).k_design
-    assert abs(top.accesses[top.measured].swing) < abs(nom.accesses[nom.measured].swing) - 5e-3
+    low = bench.simulate("ss", ROWS, 1.0, False, "replica_test_ss16_code5", "schematic", 5)
+    assert nom.k == ROWS == default(ROWS).k_design and low.k == ROWS - 2 * default(ROWS).rep_step
+    assert abs(low.accesses[low.measured].swing) > abs(nom.accesses[nom.measured].swing) + 5e-3

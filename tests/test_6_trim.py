@@ -114,3 +114,30 @@ def test_cost_bench_ties_the_enables_as_the_register_drives_them():
         lv = levels(code)
         assert nets[:3] == ["VSS", "DIP", "DIN"]
         assert nets[3:] == [("VDD" if lv[p] else "VSS") for p in ports()[3:]]
+
+
+def test_trim_register_resets_the_replica_code_each_height_needs(tmp_path):
+    """rtl/trim_reg.v's REP_RESET is the code that gives the replica its sized count: 4 by default, and
+    the value params.trim_plan gives (7 at 16 rows) when the compiler sets it."""
+    import shutil
+    import subprocess
+    from fast_strobe import pdk
+    from fast_strobe.blocks.replica.params import default as rp_default
+    if not shutil.which("iverilog"):
+        pytest.skip("iverilog missing")
+    assert (rp_default(16).rep_reset, rp_default(64).rep_reset) == (7, 4)
+    for reset in (4, rp_default(16).rep_reset):
+        tb = tmp_path / f"tb{reset}.v"
+        tb.write_text(f"""
+module tb;
+  reg sclk = 0, rst_n = 1, load = 0, sdi = 0;
+  wire os_sign, sdo; wire [3:0] os_mag, en_p_n, en_n_n, en_p, en_n; wire [2:0] rep;
+  trim_reg #(.REP_RESET(3'd{reset})) dut(.sclk(sclk), .rst_n(rst_n), .load(load), .sdi(sdi), .os_sign(os_sign),
+      .os_mag(os_mag), .rep(rep), .sdo(sdo), .en_p_n(en_p_n), .en_n_n(en_n_n), .en_p(en_p), .en_n(en_n));
+  initial begin #2 rst_n = 0; #3 $display("REP %0d SIGN %0d MAG %0d", rep, os_sign, os_mag); $finish; end
+endmodule
+""")
+        out = tmp_path / f"sim{reset}.vvp"
+        subprocess.run(["iverilog", "-g2012", "-o", str(out), str(pdk.REPO / "rtl" / "trim_reg.v"), str(tb)], check=True)
+        p = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, check=True)
+        assert f"REP {reset} SIGN 0 MAG 0" in p.stdout, p.stdout

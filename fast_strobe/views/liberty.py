@@ -197,12 +197,14 @@ REP_STEP = (0.05e-9, 0.1e-9)        # replica trim pin b: away from its reset le
 REP_EDGE = 20e-12
 
 
-def _rep_pins(vdd: float) -> list[tuple[str, str, int]]:
-    """(pin, PWL, reset level) of REP0..2: stepped away from the reset code and back, one after another."""
-    from ..blocks.replica.params import REP_BITS, REP_RESET
+def _rep_pins(vdd: float, rows: int) -> list[tuple[str, str, int]]:
+    """(pin, PWL, reset level) of REP0..2: stepped away from the height's reset code and back, one after
+    another."""
+    from ..blocks.replica.params import REP_BITS
+    reset = rep_default(rows).rep_reset
     out = []
     for b in range(REP_BITS):
-        lv = (REP_RESET >> b) & 1
+        lv = (reset >> b) & 1
         t0 = REP_STEP[0] + REP_STEP[1] * b
         a, o = vdd * lv, vdd * (1 - lv)
         pts = [(0.0, a), (t0, a), (t0 + REP_EDGE, o), (t0 + REP_STEP[1] / 2, o), (t0 + REP_STEP[1] / 2 + REP_EDGE, a)]
@@ -220,18 +222,18 @@ def _rep_deck(corner: str, rows: int, slew: float, load: float) -> str:
     c = pdk.corner(corner)
     p = rep_default(rows)
     subckts = rep_netlist.cells() + "\n" + rep_netlist.replica(p)
-    reps = [(n, pwl) for n, pwl, _ in _rep_pins(c.vdd)] if p.rep_step else []
+    reps = [(n, pwl) for n, pwl, _ in _rep_pins(c.vdd, rows)] if p.rep_step else []
     return sim.render_string(REP_DECK, corner=corner, rows=rows, slew=slew, load=load, header=sim.header(corner),
                              subckts=subckts, replica=rep_netlist.replica_name(p), vdd=c.vdd, ramp=_ramp(slew),
                              t_step=T_STEP, reps=reps, **_rep_times(corner))
 
 
-def _rep_point(res: sim.Result, corner: str, slew: float) -> dict:
+def _rep_point(res: sim.Result, corner: str, slew: float, rows: int) -> dict:
     vdd = pdk.corner(corner).vdd
     tm = _rep_times(corner)
     w = res.waves("time", "v(wle)", "v(rbl_pre_n)", "v(sae)", "i(vwle)", "i(vpre)")
     try:
-        w.update(res.waves(*[f"i(v{n.lower()})" for n, _, _ in _rep_pins(vdd)]))
+        w.update(res.waves(*[f"i(v{n.lower()})" for n, _, _ in _rep_pins(vdd, rows)]))
     except sim.SimulationError:      # a replica without trim pins
         pass
     t, sae = w["time"], w["v(sae)"]
@@ -249,7 +251,7 @@ def _rep_point(res: sim.Result, corner: str, slew: float) -> dict:
     c_wle = -integrate(t, w["i(vwle)"], tm["t_wle_on"] - ramp / 2 - 20e-12, tm["t_wle_on"] + ramp / 2 + 0.3e-9) / vdd
     c_pre = -integrate(t, w["i(vpre)"], tm["t_pre_off"] - 20e-12, tm["t_pre_off"] + ramp + 0.3e-9) / vdd
     caps = {}
-    for b, (name, _, lv) in enumerate(_rep_pins(vdd)):
+    for b, (name, _, lv) in enumerate(_rep_pins(vdd, rows)):
         key = f"i(v{name.lower()})"
         if key not in w:
             continue
@@ -313,7 +315,7 @@ def characterize(corner: str, cols: int, rows: int, workdir: Path) -> dict:
     res = {r.deck: r for r in sim.run_many(decks, f"views_{corner}_{rows}")}
     n = len(SLEWS)
     sae = [[_sae_point(res[f"sae_{i}_{j}"], corner, s, l) for j, l in enumerate(LOADS_Q)] for i, s in enumerate(SLEWS)]
-    rep = [[_rep_point(res[f"rep_{i}_{j}"], corner, s) for j in range(len(LOADS_R))] for i, s in enumerate(SLEWS)]
+    rep = [[_rep_point(res[f"rep_{i}_{j}"], corner, s, rows) for j in range(len(LOADS_R))] for i, s in enumerate(SLEWS)]
     mid = sae[n // 2][len(LOADS_Q) // 2]
     rmid = rep[n // 2][len(LOADS_R) // 2]
     ns, pf = 1e9, 1e12

@@ -37,7 +37,7 @@ from ... import figures, pdk, sim, sizing
 from ..sense_amp import offset
 from ..sense_amp.clocked import crossing
 from . import netlist
-from .params import REP_BITS, REP_RESET, ReadPathParams, default
+from .params import REP_BITS, ReadPathParams, default
 
 BLOCK = "replica"
 RTL = pdk.REPO / "rtl" / "timing_ctrl.v"
@@ -181,7 +181,7 @@ def deck(corner: str, rows: int, k_scale: float = 1.0, full: bool = False,
     what = ("Full form: reads row 0 (1), far row (0), row 0 (1)." if full else
             "Short form: reads row 0 (1, warm-up), then the far row (0).") + \
         (f" Replica trim code {p.rep}: {p.k} cells pull down." if p.rep_step else "") + \
-        (f" PLANTED FAULT: {p.base_drop} always-on replica cells left out." if p.base_drop else "")
+        (f" PLANTED FAULT: replica pull-down groups drawn at {p.fault_scale:g} of their cells." if p.fault_scale != 1.0 else "")
     text = sim.render(
         "blocks/replica/benches/read.sp.j2", corner=corner, rows=rows, what=what, header=header(corner),
         subckts=netlist.all_subckts(p), vdd=vdd, clk_pwl=[(f"{t:.4e}", v) for t, v in clk],
@@ -248,7 +248,7 @@ class Run:
     cell_flipped: bool          # the far cell lost its 0 during the run (read upset)
     measured: int               # index of the access that gives the figures (the far cell's 0)
     waves: dict = field(default_factory=dict, repr=False)
-    rep: int = REP_RESET        # replica trim code
+    rep: int | None = None      # replica trim code
     fault: str = ""             # planted fault, if any
 
 
@@ -281,7 +281,7 @@ def measure(res: sim.Result, corner: str, p: ReadPathParams, pl: Plan) -> Run:
                                   f"{w[f'v(xcol.xc{pl.far}.q)'][0]:.3f} V, SA Q = {w['v(q)'][0]:.3f} V")
     flipped = bool(np.max(w[f"v(xcol.xc{pl.far}.q)"]) > h)
     return Run(corner, p.rows, p.k, p.k_design, pl.full, acc, res.seconds, flipped, pl.measured, waves=w, rep=p.rep,
-               fault=(f"replica pull-down: {p.base_drop} always-on cells left out" if p.base_drop else "")
+               fault=(f"replica pull-down groups at {p.fault_scale:g} of their cells" if p.fault_scale != 1.0 else "")
                + (f"replica trim group {p.dead_group} without cells" if p.dead_group >= 0 else ""))
 
 
@@ -289,8 +289,9 @@ _cache: dict = {}
 
 
 def simulate(corner: str, rows: int, k_scale: float = 1.0, full: bool = False, group: str | None = None,
-             view: str = "schematic", rep: int = REP_RESET, dead_group: int = -1) -> Run:
-    """Run (once per process and arguments) and measure the read path with the replica trim at code `rep`.
+             view: str = "schematic", rep: int | None = None, dead_group: int = -1) -> Run:
+    """Run (once per process and arguments) and measure the read path with the replica trim at code `rep`
+    (None: the height's reset code, params.trim_plan).
     view "extracted": the wiring capacitances from our extracted layouts (extracted_wire) instead of the
     hand estimate. dead_group: planted fault (params.dead_group)."""
     key = (corner, rows, float(k_scale), bool(full), view, rep, dead_group)
@@ -301,7 +302,7 @@ def simulate(corner: str, rows: int, k_scale: float = 1.0, full: bool = False, g
             p = p.with_(k=p.k_at(rep))
         wire = extracted_wire(rows) if view == "extracted" else None
         text, pl = deck(corner, rows, k_scale, full, p, wire=wire)
-        name = group or (f"replica_{corner}_{rows}_k{p.k}{f'_r{rep}' if rep != REP_RESET else ''}"
+        name = group or (f"replica_{corner}_{rows}_k{p.k}{f'_r{rep}' if rep is not None else ''}"
                          f"{'_full' if full else ''}{'_x' if wire else ''}")
         res = sim.run(text, name, timeout=3600)
         _cache[key] = measure(res, corner, p, pl)
@@ -310,9 +311,9 @@ def simulate(corner: str, rows: int, k_scale: float = 1.0, full: bool = False, g
 
 # ---------------------------------------------------------------- benches
 
-def _cmd(corner: str, rows: int, k_scale: float, full: bool) -> str:
+def _cmd(corner: str, rows: int, k_scale: float, full: bool, view: str = "schematic") -> str:
     return f"{CMD} --corners {corner} --rows {rows}" + (" --full" if full else "") + \
-        (f" --k-scale {k_scale:g}" if k_scale != 1.0 else "")
+        (f" --k-scale {k_scale:g}" if k_scale != 1.0 else "") + (f" --view {view}" if view != "schematic" else "")
 
 
 def _where(k_scale: float, record: bool, path) -> dict | None:
@@ -340,7 +341,7 @@ def swing(corner: str, rows: int, k_scale: float = 1.0, full: bool = False, reco
                      t_wl_to_sae_ps=round((a.t_sae - a.t_wl) * 1e12, 1) if a.t_wl else None)
         if r.fault:
             extra["fault"] = r.fault
-        figures.record("swing_strobe", BLOCK, corner, view, mv, "mV", 1, _cmd(corner, rows, k_scale, full),
+        figures.record("swing_strobe", BLOCK, corner, view, mv, "mV", 1, _cmd(corner, rows, k_scale, full, view),
                        condition=f"rows={rows}", **extra, **where)
     return mv
 
@@ -359,7 +360,7 @@ def read_access(corner: str = "ss", rows: int = 64, k_scale: float = 1.0, full: 
     ns = a.access * 1e9
     where = _where(k_scale, record, path)
     if where is not None and rows == 64:
-        figures.record("read_access_64", BLOCK, corner, view, ns, "ns", 1, _cmd(corner, rows, k_scale, full),
+        figures.record("read_access_64", BLOCK, corner, view, ns, "ns", 1, _cmd(corner, rows, k_scale, full, view),
                        condition=f"rows={rows}", ctrl_delay_ps=CTRL_DELAY[pdk.corner(corner).process] * 1e12,
                        clk_to_wl_en_ps=round((a.t_wl_en - a.t_clk) * 1e12, 1),
                        clk_to_sae_ps=round((a.t_sae - a.t_clk) * 1e12, 1), **where)
@@ -386,12 +387,16 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--full", action="store_true")
     ap.add_argument("--k-scale", type=float, default=1.0)
     ap.add_argument("--no-record", action="store_true")
+    ap.add_argument("--view", default="schematic", choices=("schematic", "extracted"))
     a = ap.parse_args(argv)
     from concurrent.futures import ThreadPoolExecutor
     jobs = [(c, int(n)) for c in a.corners.split(",") for n in a.rows.split(",")]
+    if a.view == "extracted":
+        for n in sorted({n for _, n in jobs}):
+            extracted_wire(n)              # the layouts first (Magic), then the transients in parallel
     t0 = time.perf_counter()
     with ThreadPoolExecutor(max_workers=sim.jobs()) as ex:
-        futs = {j: ex.submit(simulate, j[0], j[1], a.k_scale, a.full) for j in jobs}
+        futs = {j: ex.submit(simulate, j[0], j[1], a.k_scale, a.full, None, a.view) for j in jobs}
     bad = 0
     for (c, n), fu in futs.items():
         try:
@@ -402,12 +407,12 @@ def main(argv: list[str]) -> int:
             continue
         print(describe(r))
         try:
-            print(f"    swing_strobe {swing(c, n, a.k_scale, a.full, not a.no_record):.1f} mV")
+            print(f"    swing_strobe {swing(c, n, a.k_scale, a.full, not a.no_record, view=a.view):.1f} mV")
         except sim.SimulationError as e:
             print(f"    swing: {e}")
             bad += 1
         try:
-            print(f"    read access {read_access(c, n, a.k_scale, a.full, not a.no_record):.3f} ns")
+            print(f"    read access {read_access(c, n, a.k_scale, a.full, not a.no_record, view=a.view):.3f} ns")
         except NoDecision as e:
             print(f"    read access: {e.reason}")
     print(f"wall {time.perf_counter() - t0:.1f} s with {sim.jobs()} jobs")

@@ -16,9 +16,10 @@ def column_name(p: ReadPathParams) -> str:
 
 
 def replica_name(p: ReadPathParams) -> str:
-    """Named by what is drawn: the height, the pull-down cells and (trimmed) the step; not by the code."""
+    """Named by what is drawn: the height, the sized count and (trimmed) the step; not by the code."""
     if p.rep_step:
-        return (f"fs_replica_{p.rows}_k{p.k_design}_s{p.rep_step}" + (f"_drop{p.base_drop}" if p.base_drop else "")
+        return (f"fs_replica_{p.rows}_k{p.k_design}_s{p.rep_step}"
+                + (f"_f{round(p.fault_scale * 100)}" if p.fault_scale != 1.0 else "")
                 + (f"_dead{p.dead_group}" if p.dead_group >= 0 else ""))
     return f"fs_replica_{p.rows}_k{p.k}"
 
@@ -29,18 +30,15 @@ def replica_ports(p: ReadPathParams) -> list[str]:
 
 def rwl(p: ReadPathParams, row: int) -> str | None:
     """The wordline of replica cell `row`: RWL (always-on group), RWL<b> (trim group b) or None (never
-    pulls down). Cells from row 0 up: always-on ones first (less the fault's dropped ones, which are drawn
-    as non-pulling cells at the group's top), then group 0, 1, 2."""
+    pulls down). Rows from 0 up: the always-on group's rows, then group 0's, 1's, 2's; within a group the
+    cells a planted fault leaves out (params.drawn) are drawn as non-pulling cells at its top."""
     if not p.rep_step:
         return "RWL" if row < p.k else None
-    kb = p.k_base
-    if row < kb:
-        return "RWL" if row < kb - p.base_drop else None
-    start = kb
-    for b, m in enumerate(p.groups):
-        if row < start + m:
-            return None if b == p.dead_group else f"RWL{b}"
-        start += m
+    start = 0
+    for net, cells, b in [("RWL", p.k_base, None)] + [(f"RWL{b}", m, b) for b, m in enumerate(p.groups)]:
+        if row < start + cells:
+            return net if row - start < p.drawn(cells, b) else None
+        start += cells
     return None
 
 

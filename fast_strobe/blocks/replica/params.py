@@ -39,10 +39,11 @@ class ReadPathParams:
     """
     rows: int
     k: int                      # replica cells that pull RBL down at the applied trim code (after any fault)
-    k_design: int               # pull-down count at the trim register's reset code REP_RESET (no fault)
+    k_design: int               # the sized pull-down count: the count at the reset code (no fault)
     rep_step: int = 0           # replica trim: cells per code step (0 = no trim groups: k cells on one RWL)
-    rep: int = REP_RESET        # the 3-bit replica trim code applied (benches; rtl/trim_reg.v resets to 4)
-    base_drop: int = 0          # planted fault: always-on cells left out of the base group
+    rep_reset: int = REP_RESET  # the code that gives k_design (the trim register's reset code for this height)
+    rep: int = REP_RESET        # the 3-bit replica trim code applied (benches)
+    fault_scale: float = 1.0    # planted fault: every pull-down group drawn with int(cells * scale) cells
     dead_group: int = -1        # planted fault: trim group (REP bit) drawn with no pull-down cells
     l: float = 0.15
     inv_n: float = 0.42
@@ -59,8 +60,8 @@ class ReadPathParams:
 
     @property
     def k_base(self) -> int:
-        """Always-on pull-down cells (sized; the base row driver is sized for them)."""
-        return self.k_design - REP_RESET * self.rep_step
+        """Always-on pull-down cells of the design (the base row driver is sized for them)."""
+        return self.k_design - self.rep_reset * self.rep_step
 
     @property
     def groups(self) -> list[int]:
@@ -69,17 +70,22 @@ class ReadPathParams:
 
     @property
     def k_cells(self) -> int:
-        """Replica cells wired to pull down (base + every trim group): the column's active cells."""
+        """Replica cells wired to pull down (base + every trim group) in the design."""
         return self.k_base + sum(self.groups)
 
+    def drawn(self, cells: int, group: int | None = None) -> int:
+        """Pull-down cells actually drawn of a group of `cells` (after the planted faults)."""
+        if group is not None and group == self.dead_group:
+            return 0
+        return int(cells * self.fault_scale)
+
     def k_at(self, code: int) -> int:
-        """Pull-down count at trim code `code` (0 .. 7), as drawn (after the fault)."""
+        """Pull-down count at trim code `code` (0 .. 7), as drawn (after the faults)."""
         if not self.rep_step:
             return self.k
         if not 0 <= code < 2 ** REP_BITS:
             raise ValueError(f"replica trim code {code} outside 0..{2 ** REP_BITS - 1}")
-        dead = self.groups[self.dead_group] if 0 <= self.dead_group < REP_BITS and (code >> self.dead_group) & 1 else 0
-        return self.k_base - self.base_drop + self.rep_step * code - dead
+        return self.drawn(self.k_base) + sum(self.drawn(m, b) for b, m in enumerate(self.groups) if (code >> b) & 1)
 
     @property
     def wle_m(self) -> int:
@@ -94,31 +100,30 @@ class ReadPathParams:
         return replace(self, **kw)
 
 
-def trim_plan(rows: int, k_sized: int) -> tuple[int, int]:
-    """(pull-down count at the reset code, cells per trim step) for a column of `rows`. A step is an eighth
-    of the sized count (at least one cell), so the 8 codes span k/2 .. 11k/8 around the sized k at code 4.
-    Three steps above the reset code must fit in the column: where they do not (the sized k is near N,
-    e.g. 16 of 16), the step is one cell and the reset count sits 3 below N (the top code is then the
-    whole column)."""
+def trim_plan(rows: int, k_sized: int) -> tuple[int, int, int]:
+    """(always-on cells, cells per code step, reset code) of the replica trim for a column of `rows` with
+    the sized count k_sized. A step is an eighth of the sized count (at least one cell). The reset code
+    gives the sized count: the middle code (4, rtl/trim_reg.v's default), so that the codes span k/2 ..
+    11k/8, where three steps above k fit in the column; where they do not (the sizing wants nearly the
+    whole column, e.g. 16 of 16 rows) the top code is the whole column and the reset code the one nearest
+    the sized count (7 at 16 rows: the trim can then only weaken the replica, never strengthen it)."""
     d = max(1, round(k_sized / 8))
-    if k_sized + (2 ** REP_BITS - 1 - REP_RESET) * d <= rows:
-        return k_sized, d
-    d = 1
-    k0 = rows - (2 ** REP_BITS - 1 - REP_RESET)
-    if k0 - REP_RESET * d < 1:
-        raise ValueError(f"a {rows}-row replica column has no room for a 3-bit trim")
-    return k0, d
+    top = 2 ** REP_BITS - 1
+    if k_sized - REP_RESET * d >= 1 and k_sized + (top - REP_RESET) * d <= rows:
+        return k_sized - REP_RESET * d, d, REP_RESET
+    k_base = max(1, rows - top * d)
+    if k_base + top * d > rows:
+        raise ValueError(f"a {rows}-row replica column has no room for a 3-bit trim of {d}-cell steps")
+    return k_base, d, min(top, max(0, round((k_sized - k_base) / d)))
 
 
-def default(rows: int, k_scale: float = 1.0, rep: int = REP_RESET) -> ReadPathParams:
-    """Sizes for a column of `rows` cells with the replica trim at code `rep`. k_scale != 1 is the planted
-    fault 'replica pull-down scaled' (0.5: the count at the reset code halved, the cells taken from the
-    always-on group): the replica row drivers keep their design sizes, only the pull-down cells go."""
+def default(rows: int, k_scale: float = 1.0, rep: int | None = None) -> ReadPathParams:
+    """Sizes for a column of `rows` cells with the replica trim at code `rep` (None: the reset code).
+    k_scale != 1 is the planted fault 'replica pull-down scaled' (0.5: every pull-down group drawn with
+    half its cells): the replica row drivers keep their design sizes, only the pull-down cells go."""
     if rows < 2:
         raise ValueError("a column needs at least 2 rows")
-    k0, d = trim_plan(rows, k_sized(rows))
-    drop = 0
-    if k_scale != 1.0:
-        drop = min(k0 - REP_RESET * d, k0 - max(1, int(k0 * k_scale)))
-    p = ReadPathParams(rows=rows, k=0, k_design=k0, rep_step=d, rep=rep, base_drop=drop)
-    return replace(p, k=p.k_at(rep))
+    k_base, d, reset = trim_plan(rows, k_sized(rows))
+    p = ReadPathParams(rows=rows, k=0, k_design=k_base + d * reset, rep_step=d, rep_reset=reset,
+                       rep=reset if rep is None else rep, fault_scale=k_scale)
+    return replace(p, k=p.k_at(p.rep))

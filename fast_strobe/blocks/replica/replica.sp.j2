@@ -1,14 +1,14 @@
 {% import "blocks/replica/gates.sp.j2" as g %}
 * fast-strobe replica column, {{ p.rows }} rows, {{ p.k }} of {{ p.rows }} cells pull RBL down at trim code {{ p.rep }}
-* (rendered from fast_strobe/blocks/replica{% if p.base_drop %}; PLANTED FAULT: {{ p.base_drop }} always-on cells left out{% endif %}{% if p.dead_group >= 0 %}; PLANTED FAULT: trim group {{ p.dead_group }} has no cells{% endif %})
+* (rendered from fast_strobe/blocks/replica{% if p.fault_scale != 1.0 %}; PLANTED FAULT: pull-down groups drawn at {{ p.fault_scale }} of their cells{% endif %}{% if p.dead_group >= 0 %}; PLANTED FAULT: trim group {{ p.dead_group }} has no cells{% endif %})
 * Ports: VDD VSS RBL_PRE_N WLE SAE RBL{% if p.rep_step %} REP0 REP1 REP2{% endif %}
 
 *   RBL_PRE_N low = precharge RBL to VDD. WLE: the column's global wordline enable.
 {% if p.rep_step %}
-*   Replica trim (3 bits REP2..REP0 from rtl/trim_reg.v, reset 4): {{ p.k_base }} always-on cells on RWL
+*   Replica trim (3 bits REP2..REP0 from rtl/trim_reg.v, reset code {{ p.rep_reset }} for this height): {{ p.k_base }} always-on cells on RWL
 *   (driver NAND2(WLE, VDD) + inverter, sized for them) and three groups of {{ p.groups | join(", ") }} cells on
 *   RWL0..RWL2 (driver NAND2(WLE, REP<b>) + inverter each, sized for its group): the count is
-*   {{ p.k_base }} + {{ p.rep_step }} x code = {{ p.k_at(0) }} .. {{ p.k_at(7) }} ({{ p.k_design }} at the reset code).
+*   {{ p.k_base }} + {{ p.rep_step }} x code ({{ p.k_design }}, the sized count, at the reset code).
 {% else %}
 *   The replica row driver (NAND2 + inverter, like a row's, sized for {{ p.k_design }} cells) drives RWL.
 {% endif %}
