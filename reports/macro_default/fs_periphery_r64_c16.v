@@ -5,9 +5,9 @@
 /* verilator lint_off UNUSEDSIGNAL */
 /* verilator lint_off UNUSEDPARAM */
 module fs_periphery_r64_c16 #(
-  parameter real T_CLKQ = 0.8033,      // SAE rising -> Q/QB
+  parameter real T_CLKQ = 0.7950,      // SAE rising -> Q/QB
   parameter real T_RSAE = 0.3396,      // WLE rising -> RSAE rising
-  parameter real T_RSAE_PRE = 0.8718   // RBL_PRE_N falling -> RSAE falling
+  parameter real T_RSAE_PRE = 0.8725   // RBL_PRE_N falling -> RSAE falling
 ) (
   inout  wire VDD,
   inout  wire VSS,
@@ -22,7 +22,10 @@ module fs_periphery_r64_c16 #(
   input  wire [63:0] ENN,
   input  wire RBL_PRE_N,
   input  wire WLE,
-  output reg  RSAE
+  output reg  RSAE,
+  input  wire REP0,
+  input  wire REP1,
+  input  wire REP2
 );
   localparam integer COLS = 16;
   localparam integer BITS = 4;
@@ -66,6 +69,11 @@ module fs_periphery_r64_c16 #(
                  ENN_N[j * BITS +: BITS], ENN[j * BITS +: BITS], $time);
     end
   end
+
+  // replica trim code: timing only (see the header); an undriven code leaves the replica count unknown
+  always @(REP0 or REP1 or REP2)
+    if ((^{REP2, REP1, REP0}) === 1'bx)
+      $display("WARNING %m: replica trim code REP2..0 = %b%b%b is not a valid code at %0t", REP2, REP1, REP0, $time);
 endmodule
 /* verilator lint_on UNUSEDPARAM */
 /* verilator lint_on UNUSEDSIGNAL */

@@ -84,820 +84,820 @@ library (fs_periphery_r64_c16_ff) {
     pin (SAE) {
       direction : input ;
       clock : true ;
-      capacitance : 0.085900 ;
-      rise_capacitance : 0.085900 ;
-      fall_capacitance : 0.083088 ;
+      capacitance : 0.085910 ;
+      rise_capacitance : 0.085910 ;
+      fall_capacitance : 0.083143 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
     }
     bus (BL) {
       bus_type : bus_16 ;
       direction : input ;
-      capacitance : 0.051443 ;
+      capacitance : 0.051479 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
     }
     bus (BLB) {
       bus_type : bus_16 ;
       direction : input ;
-      capacitance : 0.048813 ;
+      capacitance : 0.048940 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
     }
     bus (ENP_N) {
       bus_type : bus_64 ;
       direction : input ;
-      capacitance : 0.001330 ;
+      capacitance : 0.001705 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       pin (ENP_N[0]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENP_N[1]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENP_N[2]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENP_N[3]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENP_N[4]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENP_N[5]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENP_N[6]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENP_N[7]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENP_N[8]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENP_N[9]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENP_N[10]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENP_N[11]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENP_N[12]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENP_N[13]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENP_N[14]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENP_N[15]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENP_N[16]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENP_N[17]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENP_N[18]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENP_N[19]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENP_N[20]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENP_N[21]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENP_N[22]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENP_N[23]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENP_N[24]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENP_N[25]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENP_N[26]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENP_N[27]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENP_N[28]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENP_N[29]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENP_N[30]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENP_N[31]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENP_N[32]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENP_N[33]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENP_N[34]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENP_N[35]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENP_N[36]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENP_N[37]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENP_N[38]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENP_N[39]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENP_N[40]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENP_N[41]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENP_N[42]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENP_N[43]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENP_N[44]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENP_N[45]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENP_N[46]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENP_N[47]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENP_N[48]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENP_N[49]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENP_N[50]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENP_N[51]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENP_N[52]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENP_N[53]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENP_N[54]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENP_N[55]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENP_N[56]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENP_N[57]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENP_N[58]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENP_N[59]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENP_N[60]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENP_N[61]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENP_N[62]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENP_N[63]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
     }
     bus (ENN_N) {
       bus_type : bus_64 ;
       direction : input ;
-      capacitance : 0.001330 ;
+      capacitance : 0.001705 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       pin (ENN_N[0]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENN_N[1]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENN_N[2]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENN_N[3]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENN_N[4]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENN_N[5]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENN_N[6]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENN_N[7]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENN_N[8]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENN_N[9]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENN_N[10]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENN_N[11]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENN_N[12]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENN_N[13]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENN_N[14]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENN_N[15]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENN_N[16]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENN_N[17]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENN_N[18]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENN_N[19]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENN_N[20]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENN_N[21]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENN_N[22]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENN_N[23]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENN_N[24]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENN_N[25]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENN_N[26]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENN_N[27]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENN_N[28]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENN_N[29]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENN_N[30]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENN_N[31]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENN_N[32]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENN_N[33]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENN_N[34]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENN_N[35]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENN_N[36]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENN_N[37]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENN_N[38]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENN_N[39]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENN_N[40]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENN_N[41]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENN_N[42]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENN_N[43]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENN_N[44]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENN_N[45]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENN_N[46]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENN_N[47]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENN_N[48]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENN_N[49]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENN_N[50]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENN_N[51]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENN_N[52]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENN_N[53]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENN_N[54]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENN_N[55]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENN_N[56]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENN_N[57]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENN_N[58]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENN_N[59]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
       pin (ENN_N[60]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001376 ;
       }
       pin (ENN_N[61]) {
-        capacitance : 0.001175 ;
+        capacitance : 0.001502 ;
       }
       pin (ENN_N[62]) {
-        capacitance : 0.001359 ;
+        capacitance : 0.001741 ;
       }
       pin (ENN_N[63]) {
-        capacitance : 0.001697 ;
+        capacitance : 0.002203 ;
       }
     }
     bus (ENP) {
       bus_type : bus_64 ;
       direction : input ;
-      capacitance : 0.001329 ;
+      capacitance : 0.001702 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       pin (ENP[0]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENP[1]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENP[2]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENP[3]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENP[4]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENP[5]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENP[6]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENP[7]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENP[8]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENP[9]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENP[10]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENP[11]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENP[12]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENP[13]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENP[14]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENP[15]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENP[16]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENP[17]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENP[18]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENP[19]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENP[20]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENP[21]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENP[22]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENP[23]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENP[24]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENP[25]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENP[26]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENP[27]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENP[28]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENP[29]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENP[30]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENP[31]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENP[32]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENP[33]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENP[34]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENP[35]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENP[36]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENP[37]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENP[38]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENP[39]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENP[40]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENP[41]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENP[42]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENP[43]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENP[44]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENP[45]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENP[46]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENP[47]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENP[48]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENP[49]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENP[50]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENP[51]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENP[52]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENP[53]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENP[54]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENP[55]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENP[56]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENP[57]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENP[58]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENP[59]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENP[60]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENP[61]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENP[62]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENP[63]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
     }
     bus (ENN) {
       bus_type : bus_64 ;
       direction : input ;
-      capacitance : 0.001329 ;
+      capacitance : 0.001702 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       pin (ENN[0]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENN[1]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENN[2]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENN[3]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENN[4]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENN[5]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENN[6]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENN[7]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENN[8]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENN[9]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENN[10]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENN[11]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENN[12]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENN[13]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENN[14]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENN[15]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENN[16]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENN[17]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENN[18]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENN[19]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENN[20]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENN[21]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENN[22]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENN[23]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENN[24]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENN[25]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENN[26]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENN[27]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENN[28]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENN[29]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENN[30]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENN[31]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENN[32]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENN[33]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENN[34]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENN[35]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENN[36]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENN[37]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENN[38]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENN[39]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENN[40]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENN[41]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENN[42]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENN[43]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENN[44]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENN[45]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENN[46]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENN[47]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENN[48]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENN[49]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENN[50]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENN[51]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENN[52]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENN[53]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENN[54]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENN[55]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENN[56]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENN[57]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENN[58]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENN[59]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
       pin (ENN[60]) {
-        capacitance : 0.001089 ;
+        capacitance : 0.001372 ;
       }
       pin (ENN[61]) {
-        capacitance : 0.001174 ;
+        capacitance : 0.001499 ;
       }
       pin (ENN[62]) {
-        capacitance : 0.001358 ;
+        capacitance : 0.001737 ;
       }
       pin (ENN[63]) {
-        capacitance : 0.001696 ;
+        capacitance : 0.002199 ;
       }
     }
     bus (Q) {
@@ -911,27 +911,27 @@ library (fs_periphery_r64_c16_ff) {
         timing_type : rising_edge ;
         cell_rise(sae_q_tmpl) {
           values( \
-        "0.44661, 0.58483, 1.06086", \
-        "0.45162, 0.58939, 1.06507", \
-        "0.47916, 0.61579, 1.09041" );
+        "0.43845, 0.57644, 1.05228", \
+        "0.44362, 0.58120, 1.05672", \
+        "0.47191, 0.60847, 1.08301" );
         }
         rise_transition(sae_q_tmpl) {
           values( \
-        "0.09611, 0.27005, 0.92917", \
-        "0.09588, 0.26992, 0.92911", \
-        "0.09534, 0.26958, 0.92890" );
+        "0.09600, 0.26999, 0.92913", \
+        "0.09582, 0.26988, 0.92908", \
+        "0.09542, 0.26961, 0.92889" );
         }
         cell_fall(sae_q_tmpl) {
           values( \
-        "0.38888, 0.43652, 0.57643", \
-        "0.39432, 0.44144, 0.58097", \
-        "0.42285, 0.46873, 0.60709" );
+        "0.38096, 0.42832, 0.56804", \
+        "0.38651, 0.43341, 0.57277", \
+        "0.41569, 0.46147, 0.59977" );
         }
         fall_transition(sae_q_tmpl) {
           values( \
-        "0.08478, 0.14848, 0.38954", \
-        "0.08266, 0.14660, 0.38843", \
-        "0.07789, 0.14211, 0.38551" );
+        "0.08344, 0.14740, 0.38893", \
+        "0.08147, 0.14565, 0.38791", \
+        "0.07705, 0.14162, 0.38527" );
         }
       }
       internal_power () {
@@ -939,15 +939,15 @@ library (fs_periphery_r64_c16_ff) {
         related_pg_pin : VDD ;
         rise_power(sae_q_ptmpl) {
           values( \
-        "0.22643, 0.22671, 0.22780", \
-        "0.23048, 0.23082, 0.23194", \
-        "0.25887, 0.25931, 0.26052" );
+        "0.22656, 0.22687, 0.22798", \
+        "0.23068, 0.23104, 0.23218", \
+        "0.25948, 0.25993, 0.26115" );
         }
         fall_power(sae_q_ptmpl) {
           values( \
-        "0.22643, 0.22671, 0.22780", \
-        "0.23048, 0.23082, 0.23194", \
-        "0.25887, 0.25931, 0.26052" );
+        "0.22656, 0.22687, 0.22798", \
+        "0.23068, 0.23104, 0.23218", \
+        "0.25948, 0.25993, 0.26115" );
         }
       }
     }
@@ -962,27 +962,27 @@ library (fs_periphery_r64_c16_ff) {
         timing_type : rising_edge ;
         cell_rise(sae_q_tmpl) {
           values( \
-        "0.44504, 0.58327, 1.05926", \
-        "0.45035, 0.58813, 1.06378", \
-        "0.47859, 0.61522, 1.08983" );
+        "0.43709, 0.57502, 1.05085", \
+        "0.44253, 0.58006, 1.05557", \
+        "0.47142, 0.60795, 1.08249" );
         }
         rise_transition(sae_q_tmpl) {
           values( \
-        "0.09617, 0.26998, 0.92916", \
-        "0.09596, 0.26987, 0.92911", \
-        "0.09541, 0.26959, 0.92890" );
+        "0.09593, 0.26998, 0.92913", \
+        "0.09570, 0.26987, 0.92908", \
+        "0.09540, 0.26961, 0.92889" );
         }
         cell_fall(sae_q_tmpl) {
           values( \
-        "0.39041, 0.43808, 0.57803", \
-        "0.39555, 0.44271, 0.58226", \
-        "0.42340, 0.46930, 0.60767" );
+        "0.38230, 0.42972, 0.56946", \
+        "0.38761, 0.43454, 0.57392", \
+        "0.41621, 0.46199, 0.60029" );
         }
         fall_transition(sae_q_tmpl) {
           values( \
-        "0.08484, 0.14861, 0.38962", \
-        "0.08279, 0.14675, 0.38850", \
-        "0.07791, 0.14215, 0.38554" );
+        "0.08365, 0.14753, 0.38904", \
+        "0.08159, 0.14568, 0.38799", \
+        "0.07717, 0.14163, 0.38527" );
         }
       }
     }
@@ -994,7 +994,25 @@ library (fs_periphery_r64_c16_ff) {
     }
     pin (WLE) {
       direction : input ;
-      capacitance : 0.043067 ;
+      capacitance : 0.052200 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    pin (REP0) {
+      direction : input ;
+      capacitance : 0.004295 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    pin (REP1) {
+      direction : input ;
+      capacitance : 0.008591 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    pin (REP2) {
+      direction : input ;
+      capacitance : 0.016667 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
     }
@@ -1009,15 +1027,15 @@ library (fs_periphery_r64_c16_ff) {
         timing_type : combinational ;
         cell_rise(wle_rsae_tmpl) {
           values( \
-        "0.25269, 0.26812, 0.31713", \
+        "0.25268, 0.26811, 0.31712", \
         "0.26699, 0.28240, 0.33140", \
-        "0.28965, 0.30506, 0.35407" );
+        "0.28964, 0.30506, 0.35406" );
         }
         rise_transition(wle_rsae_tmpl) {
           values( \
         "0.02669, 0.05141, 0.15587", \
-        "0.02651, 0.05140, 0.15584", \
-        "0.02656, 0.05141, 0.15585" );
+        "0.02650, 0.05140, 0.15584", \
+        "0.02655, 0.05141, 0.15585" );
         }
       }
       timing () {
@@ -1026,15 +1044,15 @@ library (fs_periphery_r64_c16_ff) {
         timing_type : combinational ;
         cell_fall(wle_rsae_tmpl) {
           values( \
-        "0.58404, 0.60013, 0.64744", \
-        "0.60147, 0.61754, 0.66486", \
-        "0.64089, 0.65699, 0.70431" );
+        "0.58402, 0.60012, 0.64742", \
+        "0.60145, 0.61752, 0.66483", \
+        "0.64086, 0.65696, 0.70428" );
         }
         fall_transition(wle_rsae_tmpl) {
           values( \
-        "0.02431, 0.04517, 0.12542", \
-        "0.02476, 0.04479, 0.12537", \
-        "0.02421, 0.04517, 0.12543" );
+        "0.02430, 0.04517, 0.12542", \
+        "0.02476, 0.04478, 0.12536", \
+        "0.02421, 0.04517, 0.12544" );
         }
       }
     }

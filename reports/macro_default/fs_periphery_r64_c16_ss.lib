@@ -84,820 +84,820 @@ library (fs_periphery_r64_c16_ss) {
     pin (SAE) {
       direction : input ;
       clock : true ;
-      capacitance : 0.074660 ;
-      rise_capacitance : 0.074660 ;
-      fall_capacitance : 0.071634 ;
+      capacitance : 0.074667 ;
+      rise_capacitance : 0.074667 ;
+      fall_capacitance : 0.071537 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
     }
     bus (BL) {
       bus_type : bus_16 ;
       direction : input ;
-      capacitance : 0.056346 ;
+      capacitance : 0.056086 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
     }
     bus (BLB) {
       bus_type : bus_16 ;
       direction : input ;
-      capacitance : 0.051947 ;
+      capacitance : 0.051668 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
     }
     bus (ENP_N) {
       bus_type : bus_64 ;
       direction : input ;
-      capacitance : 0.001030 ;
+      capacitance : 0.001539 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       pin (ENP_N[0]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENP_N[1]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENP_N[2]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENP_N[3]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENP_N[4]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENP_N[5]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENP_N[6]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENP_N[7]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENP_N[8]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENP_N[9]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENP_N[10]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENP_N[11]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENP_N[12]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENP_N[13]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENP_N[14]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENP_N[15]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENP_N[16]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENP_N[17]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENP_N[18]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENP_N[19]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENP_N[20]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENP_N[21]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENP_N[22]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENP_N[23]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENP_N[24]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENP_N[25]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENP_N[26]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENP_N[27]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENP_N[28]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENP_N[29]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENP_N[30]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENP_N[31]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENP_N[32]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENP_N[33]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENP_N[34]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENP_N[35]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENP_N[36]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENP_N[37]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENP_N[38]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENP_N[39]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENP_N[40]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENP_N[41]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENP_N[42]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENP_N[43]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENP_N[44]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENP_N[45]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENP_N[46]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENP_N[47]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENP_N[48]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENP_N[49]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENP_N[50]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENP_N[51]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENP_N[52]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENP_N[53]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENP_N[54]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENP_N[55]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENP_N[56]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENP_N[57]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENP_N[58]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENP_N[59]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENP_N[60]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENP_N[61]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENP_N[62]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENP_N[63]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
     }
     bus (ENN_N) {
       bus_type : bus_64 ;
       direction : input ;
-      capacitance : 0.001030 ;
+      capacitance : 0.001539 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       pin (ENN_N[0]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENN_N[1]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENN_N[2]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENN_N[3]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENN_N[4]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENN_N[5]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENN_N[6]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENN_N[7]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENN_N[8]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENN_N[9]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENN_N[10]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENN_N[11]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENN_N[12]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENN_N[13]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENN_N[14]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENN_N[15]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENN_N[16]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENN_N[17]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENN_N[18]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENN_N[19]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENN_N[20]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENN_N[21]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENN_N[22]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENN_N[23]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENN_N[24]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENN_N[25]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENN_N[26]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENN_N[27]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENN_N[28]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENN_N[29]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENN_N[30]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENN_N[31]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENN_N[32]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENN_N[33]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENN_N[34]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENN_N[35]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENN_N[36]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENN_N[37]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENN_N[38]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENN_N[39]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENN_N[40]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENN_N[41]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENN_N[42]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENN_N[43]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENN_N[44]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENN_N[45]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENN_N[46]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENN_N[47]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENN_N[48]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENN_N[49]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENN_N[50]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENN_N[51]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENN_N[52]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENN_N[53]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENN_N[54]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENN_N[55]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENN_N[56]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENN_N[57]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENN_N[58]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENN_N[59]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
       pin (ENN_N[60]) {
-        capacitance : 0.000848 ;
+        capacitance : 0.001266 ;
       }
       pin (ENN_N[61]) {
-        capacitance : 0.000916 ;
+        capacitance : 0.001371 ;
       }
       pin (ENN_N[62]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001567 ;
       }
       pin (ENN_N[63]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001952 ;
       }
     }
     bus (ENP) {
       bus_type : bus_64 ;
       direction : input ;
-      capacitance : 0.001029 ;
+      capacitance : 0.001535 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       pin (ENP[0]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENP[1]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENP[2]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENP[3]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENP[4]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENP[5]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENP[6]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENP[7]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENP[8]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENP[9]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENP[10]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENP[11]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENP[12]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENP[13]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENP[14]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENP[15]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENP[16]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENP[17]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENP[18]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENP[19]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENP[20]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENP[21]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENP[22]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENP[23]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENP[24]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENP[25]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENP[26]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENP[27]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENP[28]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENP[29]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENP[30]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENP[31]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENP[32]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENP[33]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENP[34]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENP[35]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENP[36]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENP[37]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENP[38]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENP[39]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENP[40]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENP[41]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENP[42]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENP[43]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENP[44]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENP[45]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENP[46]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENP[47]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENP[48]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENP[49]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENP[50]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENP[51]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENP[52]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENP[53]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENP[54]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENP[55]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENP[56]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENP[57]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENP[58]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENP[59]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENP[60]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENP[61]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENP[62]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENP[63]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
     }
     bus (ENN) {
       bus_type : bus_64 ;
       direction : input ;
-      capacitance : 0.001029 ;
+      capacitance : 0.001535 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       pin (ENN[0]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENN[1]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENN[2]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENN[3]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENN[4]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENN[5]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENN[6]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENN[7]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENN[8]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENN[9]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENN[10]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENN[11]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENN[12]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENN[13]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENN[14]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENN[15]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENN[16]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENN[17]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENN[18]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENN[19]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENN[20]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENN[21]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENN[22]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENN[23]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENN[24]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENN[25]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENN[26]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENN[27]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENN[28]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENN[29]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENN[30]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENN[31]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENN[32]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENN[33]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENN[34]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENN[35]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENN[36]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENN[37]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENN[38]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENN[39]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENN[40]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENN[41]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENN[42]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENN[43]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENN[44]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENN[45]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENN[46]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENN[47]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENN[48]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENN[49]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENN[50]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENN[51]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENN[52]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENN[53]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENN[54]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENN[55]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENN[56]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENN[57]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENN[58]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENN[59]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
       pin (ENN[60]) {
-        capacitance : 0.000847 ;
+        capacitance : 0.001263 ;
       }
       pin (ENN[61]) {
-        capacitance : 0.000915 ;
+        capacitance : 0.001368 ;
       }
       pin (ENN[62]) {
-        capacitance : 0.001050 ;
+        capacitance : 0.001563 ;
       }
       pin (ENN[63]) {
-        capacitance : 0.001306 ;
+        capacitance : 0.001947 ;
       }
     }
     bus (Q) {
@@ -911,27 +911,27 @@ library (fs_periphery_r64_c16_ss) {
         timing_type : rising_edge ;
         cell_rise(sae_q_tmpl) {
           values( \
-        "1.06292, 1.37692, 2.46803", \
-        "1.04059, 1.35324, 2.44365", \
-        "1.04587, 1.35561, 2.44446" );
+        "1.09630, 1.41258, 2.50495", \
+        "1.07239, 1.38709, 2.47859", \
+        "1.07364, 1.38497, 2.47465" );
         }
         rise_transition(sae_q_tmpl) {
           values( \
-        "0.18401, 0.55702, 1.96097", \
-        "0.18390, 0.55711, 1.96097", \
-        "0.18376, 0.55701, 1.96097" );
+        "0.18413, 0.55704, 1.96100", \
+        "0.18405, 0.55715, 1.96098", \
+        "0.18384, 0.55703, 1.96097" );
         }
         cell_fall(sae_q_tmpl) {
           values( \
-        "0.89654, 0.97867, 1.20342", \
-        "0.87855, 0.95938, 1.18306", \
-        "0.89083, 0.96872, 1.19011" );
+        "0.92635, 1.01070, 1.23731", \
+        "0.90709, 0.98997, 1.21532", \
+        "0.91612, 0.99566, 1.21831" );
         }
         fall_transition(sae_q_tmpl) {
           values( \
-        "0.11169, 0.21353, 0.57079", \
-        "0.10928, 0.21065, 0.56884", \
-        "0.10400, 0.20429, 0.56453" );
+        "0.11570, 0.21846, 0.57427", \
+        "0.11306, 0.21523, 0.57195", \
+        "0.10712, 0.20788, 0.56688" );
         }
       }
       internal_power () {
@@ -939,15 +939,15 @@ library (fs_periphery_r64_c16_ss) {
         related_pg_pin : VDD ;
         rise_power(sae_q_ptmpl) {
           values( \
-        "0.08601, 0.08635, 0.08664", \
-        "0.08710, 0.08745, 0.08772", \
-        "0.09075, 0.09108, 0.09134" );
+        "0.08632, 0.08667, 0.08697", \
+        "0.08746, 0.08780, 0.08809", \
+        "0.09126, 0.09160, 0.09186" );
         }
         fall_power(sae_q_ptmpl) {
           values( \
-        "0.08601, 0.08635, 0.08664", \
-        "0.08710, 0.08745, 0.08772", \
-        "0.09075, 0.09108, 0.09134" );
+        "0.08632, 0.08667, 0.08697", \
+        "0.08746, 0.08780, 0.08809", \
+        "0.09126, 0.09160, 0.09186" );
         }
       }
     }
@@ -962,27 +962,27 @@ library (fs_periphery_r64_c16_ss) {
         timing_type : rising_edge ;
         cell_rise(sae_q_tmpl) {
           values( \
-        "1.03472, 1.34852, 2.43952", \
-        "1.01624, 1.32875, 2.41907", \
-        "1.02740, 1.33708, 2.42588" );
+        "1.06539, 1.38141, 2.47362", \
+        "1.04556, 1.36009, 2.45148", \
+        "1.05332, 1.36456, 2.45419" );
         }
         rise_transition(sae_q_tmpl) {
           values( \
-        "0.18396, 0.55704, 1.96098", \
-        "0.18391, 0.55705, 1.96098", \
-        "0.18373, 0.55702, 1.96097" );
+        "0.18409, 0.55704, 1.96099", \
+        "0.18401, 0.55715, 1.96097", \
+        "0.18383, 0.55703, 1.96095" );
         }
         cell_fall(sae_q_tmpl) {
           values( \
-        "0.92468, 1.00699, 1.23191", \
-        "0.90286, 0.98382, 1.20762", \
-        "0.90927, 0.98723, 1.20867" );
+        "0.95717, 1.04176, 1.26860", \
+        "0.93385, 1.01689, 1.24240", \
+        "0.93642, 1.01603, 1.23874" );
         }
         fall_transition(sae_q_tmpl) {
           values( \
-        "0.11195, 0.21390, 0.57112", \
-        "0.10956, 0.21091, 0.56908", \
-        "0.10398, 0.20435, 0.56464" );
+        "0.11599, 0.21900, 0.57467", \
+        "0.11330, 0.21551, 0.57225", \
+        "0.10724, 0.20803, 0.56701" );
         }
       }
     }
@@ -994,7 +994,25 @@ library (fs_periphery_r64_c16_ss) {
     }
     pin (WLE) {
       direction : input ;
-      capacitance : 0.037331 ;
+      capacitance : 0.045316 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    pin (REP0) {
+      direction : input ;
+      capacitance : 0.003646 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    pin (REP1) {
+      direction : input ;
+      capacitance : 0.007292 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    pin (REP2) {
+      direction : input ;
+      capacitance : 0.014141 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
     }
@@ -1009,14 +1027,14 @@ library (fs_periphery_r64_c16_ss) {
         timing_type : combinational ;
         cell_rise(wle_rsae_tmpl) {
           values( \
-        "0.41572, 0.44579, 0.55365", \
-        "0.44088, 0.47096, 0.57881", \
+        "0.41571, 0.44579, 0.55365", \
+        "0.44088, 0.47096, 0.57882", \
         "0.50844, 0.53852, 0.64638" );
         }
         rise_transition(wle_rsae_tmpl) {
           values( \
         "0.03838, 0.09045, 0.30798", \
-        "0.03837, 0.09043, 0.30798", \
+        "0.03837, 0.09043, 0.30799", \
         "0.03836, 0.09042, 0.30798" );
         }
       }
@@ -1026,15 +1044,15 @@ library (fs_periphery_r64_c16_ss) {
         timing_type : combinational ;
         cell_fall(wle_rsae_tmpl) {
           values( \
-        "1.45486, 1.48052, 1.55554", \
-        "1.48483, 1.51050, 1.58551", \
-        "1.59790, 1.62356, 1.69858" );
+        "1.45555, 1.48121, 1.55623", \
+        "1.48552, 1.51118, 1.58620", \
+        "1.59850, 1.62417, 1.69919" );
         }
         fall_transition(wle_rsae_tmpl) {
           values( \
-        "0.03351, 0.06534, 0.18733", \
-        "0.03350, 0.06535, 0.18733", \
-        "0.03356, 0.06530, 0.18733" );
+        "0.03357, 0.06528, 0.18734", \
+        "0.03357, 0.06528, 0.18734", \
+        "0.03356, 0.06521, 0.18734" );
         }
       }
     }

@@ -84,820 +84,820 @@ library (fs_periphery_r64_c16_tt) {
     pin (SAE) {
       direction : input ;
       clock : true ;
-      capacitance : 0.080236 ;
-      rise_capacitance : 0.080236 ;
-      fall_capacitance : 0.077621 ;
+      capacitance : 0.080245 ;
+      rise_capacitance : 0.080245 ;
+      fall_capacitance : 0.077655 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
     }
     bus (BL) {
       bus_type : bus_16 ;
       direction : input ;
-      capacitance : 0.053459 ;
+      capacitance : 0.053460 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
     }
     bus (BLB) {
       bus_type : bus_16 ;
       direction : input ;
-      capacitance : 0.050121 ;
+      capacitance : 0.050158 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
     }
     bus (ENP_N) {
       bus_type : bus_64 ;
       direction : input ;
-      capacitance : 0.001183 ;
+      capacitance : 0.001629 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       pin (ENP_N[0]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENP_N[1]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENP_N[2]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENP_N[3]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENP_N[4]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENP_N[5]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENP_N[6]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENP_N[7]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENP_N[8]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENP_N[9]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENP_N[10]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENP_N[11]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENP_N[12]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENP_N[13]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENP_N[14]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENP_N[15]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENP_N[16]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENP_N[17]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENP_N[18]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENP_N[19]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENP_N[20]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENP_N[21]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENP_N[22]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENP_N[23]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENP_N[24]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENP_N[25]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENP_N[26]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENP_N[27]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENP_N[28]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENP_N[29]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENP_N[30]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENP_N[31]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENP_N[32]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENP_N[33]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENP_N[34]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENP_N[35]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENP_N[36]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENP_N[37]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENP_N[38]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENP_N[39]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENP_N[40]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENP_N[41]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENP_N[42]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENP_N[43]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENP_N[44]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENP_N[45]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENP_N[46]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENP_N[47]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENP_N[48]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENP_N[49]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENP_N[50]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENP_N[51]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENP_N[52]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENP_N[53]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENP_N[54]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENP_N[55]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENP_N[56]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENP_N[57]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENP_N[58]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENP_N[59]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENP_N[60]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENP_N[61]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENP_N[62]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENP_N[63]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
     }
     bus (ENN_N) {
       bus_type : bus_64 ;
       direction : input ;
-      capacitance : 0.001183 ;
+      capacitance : 0.001629 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       pin (ENN_N[0]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENN_N[1]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENN_N[2]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENN_N[3]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENN_N[4]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENN_N[5]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENN_N[6]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENN_N[7]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENN_N[8]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENN_N[9]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENN_N[10]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENN_N[11]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENN_N[12]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENN_N[13]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENN_N[14]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENN_N[15]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENN_N[16]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENN_N[17]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENN_N[18]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENN_N[19]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENN_N[20]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENN_N[21]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENN_N[22]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENN_N[23]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENN_N[24]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENN_N[25]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENN_N[26]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENN_N[27]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENN_N[28]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENN_N[29]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENN_N[30]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENN_N[31]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENN_N[32]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENN_N[33]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENN_N[34]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENN_N[35]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENN_N[36]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENN_N[37]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENN_N[38]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENN_N[39]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENN_N[40]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENN_N[41]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENN_N[42]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENN_N[43]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENN_N[44]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENN_N[45]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENN_N[46]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENN_N[47]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENN_N[48]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENN_N[49]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENN_N[50]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENN_N[51]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENN_N[52]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENN_N[53]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENN_N[54]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENN_N[55]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENN_N[56]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENN_N[57]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENN_N[58]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENN_N[59]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
       pin (ENN_N[60]) {
-        capacitance : 0.000972 ;
+        capacitance : 0.001327 ;
       }
       pin (ENN_N[61]) {
-        capacitance : 0.001048 ;
+        capacitance : 0.001443 ;
       }
       pin (ENN_N[62]) {
-        capacitance : 0.001207 ;
+        capacitance : 0.001661 ;
       }
       pin (ENN_N[63]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002086 ;
       }
     }
     bus (ENP) {
       bus_type : bus_64 ;
       direction : input ;
-      capacitance : 0.001182 ;
+      capacitance : 0.001625 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       pin (ENP[0]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENP[1]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENP[2]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENP[3]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENP[4]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENP[5]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENP[6]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENP[7]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENP[8]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENP[9]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENP[10]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENP[11]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENP[12]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENP[13]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENP[14]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENP[15]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENP[16]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENP[17]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENP[18]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENP[19]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENP[20]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENP[21]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENP[22]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENP[23]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENP[24]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENP[25]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENP[26]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENP[27]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENP[28]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENP[29]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENP[30]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENP[31]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENP[32]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENP[33]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENP[34]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENP[35]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENP[36]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENP[37]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENP[38]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENP[39]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENP[40]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENP[41]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENP[42]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENP[43]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENP[44]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENP[45]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENP[46]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENP[47]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENP[48]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENP[49]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENP[50]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENP[51]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENP[52]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENP[53]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENP[54]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENP[55]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENP[56]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENP[57]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENP[58]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENP[59]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENP[60]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENP[61]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENP[62]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENP[63]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
     }
     bus (ENN) {
       bus_type : bus_64 ;
       direction : input ;
-      capacitance : 0.001182 ;
+      capacitance : 0.001625 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       pin (ENN[0]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENN[1]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENN[2]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENN[3]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENN[4]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENN[5]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENN[6]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENN[7]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENN[8]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENN[9]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENN[10]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENN[11]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENN[12]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENN[13]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENN[14]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENN[15]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENN[16]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENN[17]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENN[18]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENN[19]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENN[20]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENN[21]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENN[22]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENN[23]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENN[24]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENN[25]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENN[26]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENN[27]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENN[28]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENN[29]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENN[30]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENN[31]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENN[32]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENN[33]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENN[34]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENN[35]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENN[36]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENN[37]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENN[38]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENN[39]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENN[40]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENN[41]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENN[42]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENN[43]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENN[44]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENN[45]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENN[46]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENN[47]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENN[48]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENN[49]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENN[50]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENN[51]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENN[52]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENN[53]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENN[54]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENN[55]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENN[56]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENN[57]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENN[58]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENN[59]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
       pin (ENN[60]) {
-        capacitance : 0.000971 ;
+        capacitance : 0.001323 ;
       }
       pin (ENN[61]) {
-        capacitance : 0.001047 ;
+        capacitance : 0.001440 ;
       }
       pin (ENN[62]) {
-        capacitance : 0.001206 ;
+        capacitance : 0.001657 ;
       }
       pin (ENN[63]) {
-        capacitance : 0.001502 ;
+        capacitance : 0.002082 ;
       }
     }
     bus (Q) {
@@ -911,27 +911,27 @@ library (fs_periphery_r64_c16_tt) {
         timing_type : rising_edge ;
         cell_rise(sae_q_tmpl) {
           values( \
-        "0.60814, 0.79915, 1.45781", \
-        "0.61292, 0.80331, 1.46152", \
-        "0.66270, 0.85164, 1.50879" );
+        "0.59904, 0.79000, 1.44861", \
+        "0.60463, 0.79500, 1.45317", \
+        "0.65608, 0.84500, 1.50213" );
         }
         rise_transition(sae_q_tmpl) {
           values( \
-        "0.12098, 0.35368, 1.23144", \
-        "0.12088, 0.35362, 1.23141", \
-        "0.12064, 0.35346, 1.23140" );
+        "0.12098, 0.35369, 1.23143", \
+        "0.12088, 0.35363, 1.23141", \
+        "0.12067, 0.35347, 1.23139" );
         }
         cell_fall(sae_q_tmpl) {
           values( \
-        "0.52541, 0.58388, 0.74991", \
-        "0.53103, 0.58887, 0.75438", \
-        "0.58230, 0.63858, 0.80286" );
+        "0.51658, 0.57502, 0.74099", \
+        "0.52295, 0.58076, 0.74624", \
+        "0.57573, 0.63205, 0.79631" );
         }
         fall_transition(sae_q_tmpl) {
           values( \
-        "0.08592, 0.16158, 0.43655", \
-        "0.08450, 0.16005, 0.43552", \
-        "0.08112, 0.15636, 0.43312" );
+        "0.08587, 0.16141, 0.43646", \
+        "0.08455, 0.15997, 0.43548", \
+        "0.08104, 0.15638, 0.43309" );
         }
       }
       internal_power () {
@@ -939,15 +939,15 @@ library (fs_periphery_r64_c16_tt) {
         related_pg_pin : VDD ;
         rise_power(sae_q_ptmpl) {
           values( \
-        "0.12442, 0.12499, 0.12547", \
-        "0.12582, 0.12639, 0.12687", \
-        "0.13465, 0.13521, 0.13567" );
+        "0.12465, 0.12522, 0.12570", \
+        "0.12608, 0.12664, 0.12712", \
+        "0.13502, 0.13558, 0.13604" );
         }
         fall_power(sae_q_ptmpl) {
           values( \
-        "0.12442, 0.12499, 0.12547", \
-        "0.12582, 0.12639, 0.12687", \
-        "0.13465, 0.13521, 0.13567" );
+        "0.12465, 0.12522, 0.12570", \
+        "0.12608, 0.12664, 0.12712", \
+        "0.13502, 0.13558, 0.13604" );
         }
       }
     }
@@ -962,27 +962,27 @@ library (fs_periphery_r64_c16_tt) {
         timing_type : rising_edge ;
         cell_rise(sae_q_tmpl) {
           values( \
-        "0.60447, 0.79540, 1.45399", \
-        "0.60993, 0.80026, 1.45842", \
-        "0.66080, 0.84967, 1.50678" );
+        "0.59565, 0.78653, 1.44507", \
+        "0.60188, 0.79215, 1.45026", \
+        "0.65427, 0.84313, 1.50023" );
         }
         rise_transition(sae_q_tmpl) {
           values( \
-        "0.12097, 0.35370, 1.23143", \
-        "0.12087, 0.35363, 1.23141", \
-        "0.12066, 0.35346, 1.23136" );
+        "0.12091, 0.35369, 1.23142", \
+        "0.12081, 0.35362, 1.23140", \
+        "0.12059, 0.35348, 1.23138" );
         }
         cell_fall(sae_q_tmpl) {
           values( \
-        "0.52902, 0.58760, 0.75372", \
-        "0.53397, 0.59190, 0.75748", \
-        "0.58417, 0.64054, 0.80485" );
+        "0.51998, 0.57847, 0.74453", \
+        "0.52572, 0.58359, 0.74914", \
+        "0.57758, 0.63390, 0.79820" );
         }
         fall_transition(sae_q_tmpl) {
           values( \
-        "0.08631, 0.16188, 0.43671", \
-        "0.08483, 0.16032, 0.43568", \
-        "0.08101, 0.15653, 0.43319" );
+        "0.08600, 0.16168, 0.43661", \
+        "0.08450, 0.16015, 0.43557", \
+        "0.08119, 0.15647, 0.43318" );
         }
       }
     }
@@ -994,7 +994,25 @@ library (fs_periphery_r64_c16_tt) {
     }
     pin (WLE) {
       direction : input ;
-      capacitance : 0.040377 ;
+      capacitance : 0.048887 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    pin (REP0) {
+      direction : input ;
+      capacitance : 0.003972 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    pin (REP1) {
+      direction : input ;
+      capacitance : 0.007944 ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+    }
+    pin (REP2) {
+      direction : input ;
+      capacitance : 0.015447 ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
     }
@@ -1026,15 +1044,15 @@ library (fs_periphery_r64_c16_tt) {
         timing_type : combinational ;
         cell_fall(wle_rsae_tmpl) {
           values( \
-        "0.82887, 0.84845, 0.90450", \
-        "0.85217, 0.87176, 0.92781", \
-        "0.92193, 0.94150, 0.99754" );
+        "0.82965, 0.84922, 0.90526", \
+        "0.85292, 0.87251, 0.92856", \
+        "0.92266, 0.94221, 0.99825" );
         }
         fall_transition(wle_rsae_tmpl) {
           values( \
-        "0.02565, 0.04961, 0.14209", \
-        "0.02551, 0.04967, 0.14207", \
-        "0.02580, 0.04951, 0.14208" );
+        "0.02584, 0.04946, 0.14208", \
+        "0.02520, 0.04969, 0.14207", \
+        "0.02587, 0.04941, 0.14206" );
         }
       }
     }

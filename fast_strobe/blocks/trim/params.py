@@ -27,8 +27,8 @@ class TrimParams:
     bits: int = 4
     w_u: float = 0.42
     l_u: float = 0.15       # the short varactor
-    # long varactor of bit i: l_u + 0.045 * 2**i. Measured per um of length difference (tt, schematic):
-    # 18.6 / 19.3 / 19.7 / 19.8 mV for bits 0-3, binary to within 6 %, so no per-bit correction. 0.045 um
+    # long varactor of bit i: l_u + 0.045 * 2**i. Measured per um of length difference (tt, schematic,
+    # codes 1/2/4/8): 18.9 / 19.4 / 19.4 / 19.3 mV, binary to within 3 %, so no per-bit correction. 0.045 um
     # puts the ss LSB (the smallest) above range/15 (reports/trim-iteration.md).
     l_long: tuple = (0.195, 0.24, 0.33, 0.51)
     model: str = "sky130_fd_pr__nfet_01v8"
