@@ -168,3 +168,24 @@ it in the datasheet) and gives the sized count at every height.
 Planted fault: trim group 2 drawn without cells (`python -m fast_strobe regress --only replica`): the
 swing rises from code 3 to code 4, the monotonicity check rejects it (CAUGHT).
 
+
+## 6. Planted faults after these changes
+
+All 14, from `python -m fast_strobe regress --only compiler --full` (the regression runs every registered fault):
+
+| fault -> check | figure | status |
+|---|---|---|
+| bitcell missize_pd -> LVS property error | DRC 0/0, LVS FAIL (1 property) | CAUGHT |
+| bitcell spacing_cut -> DRC (both decks) | DRC 10/1, LVS PASS (0 property) | CAUGHT |
+| input M1 narrowed 20 % -> vos_mean (systematic offset) | /Vos,sys/ nominal 0.00 mV, faulty 11.65 mV vs ≤ 1 mV | CAUGHT |
+| short_drains -> LVS | DRC 0/0, LVS FAIL (0 property), checks ok | CAUGHT |
+| latch_spacing_cut -> DRC (both decks) | DRC 16/1, LVS match (0 property), checks ok | CAUGHT |
+| no_guard_ring -> layout check | DRC 50/4, LVS FAIL (0 property), checks FAIL | CAUGHT |
+| missize -> LVS property error | DRC 0/0, LVS FAIL (1 property), checks ok | CAUGHT |
+| open_net -> LVS | DRC 0/0, LVS FAIL (0 property), checks ok | CAUGHT |
+| spacing_cut_elsewhere -> DRC (both decks) | DRC 7/1, LVS match (0 property), checks ok | CAUGHT |
+| replica trim group 2 without cells -> replica trim monotonic | swing code 3 178.0 mV, code 4 517.3 mV (monotonic False) | CAUGHT |
+| replica pull-down halved (k_scale 0.5) -> swing_strobe window | swing_strobe ss/16 rows 196.2 mV (k 8 of 16); sized 148.0 mV | CAUGHT |
+| trim bank DIP-DIN bridged in layout -> trim bank LVS | LVS FAIL: netgen: Top level cell failed pin matching.; netlists do not | CAUGHT |
+| trim bit 0 capacitor missing -> trim monotonic | monotonic False, DNL -1.00..+0.42 | CAUGHT |
+| array cell stuck at 1 (cell (5, 9)) -> pattern 16x16 failures | pattern 16x16 tt checker_lo: 1 failing bits, at [(5, 9)] (planted (5, 9)) | CAUGHT |
