@@ -48,7 +48,7 @@ from ..sense_amp.params import default as sa_default
 from . import netlist
 from .params import ReadPathParams, default as rp_default
 
-PORTS = ["VDD", "VSS", "RBL_PRE_N", "WLE", "SAE", "RBL"]   # + REP0..2 with the replica trim (netlist.replica_ports)
+PORTS = netlist.PORTS     # + REP0..2 with the replica trim (netlist.replica_ports)
 
 LICON = 0.17
 XA = 0.75                 # device strips' left edge

@@ -5,7 +5,7 @@ from ... import sim
 from ..bitcell import netlist as bitcell
 from ..sense_amp import netlist as sense_amp
 from ..sense_amp.params import default as sa_default
-from .params import ReadPathParams
+from .params import REP_BITS, ReadPathParams
 
 CELL = bitcell.NAME                   # fs_bitcell
 REPLICA_CELL = "fs_bitcell_replica"   # the same six devices, the inverters' gates brought out (GL, GR)
@@ -24,8 +24,11 @@ def replica_name(p: ReadPathParams) -> str:
     return f"fs_replica_{p.rows}_k{p.k}"
 
 
+PORTS = ["VDD", "VSS", "RBL_PRE_N", "WLE", "SAE", "RBL"]   # the replica column's, before the trim code
+
+
 def replica_ports(p: ReadPathParams) -> list[str]:
-    return ["VDD", "VSS", "RBL_PRE_N", "WLE", "SAE", "RBL"] + ([f"REP{b}" for b in range(3)] if p.rep_step else [])
+    return PORTS + ([f"REP{b}" for b in range(REP_BITS)] if p.rep_step else [])
 
 
 def rwl(p: ReadPathParams, row: int) -> str | None:
